@@ -9,7 +9,7 @@ CODES = 16
 BITS = 4
 VREF = 0.6
 
-UNIT_W = "1u"
+UNIT_W = "3u"
 UNIT_L = "4u"
 
 CFF_W = "22.7u"
@@ -57,7 +57,9 @@ def main():
         "",
         ".subckt murlo_divider VIN VSS SENSE FB TRIM3 TRIM2 TRIM1 TRIM0 NB PB",
         "",
-        f"* string, {UNITS} units of about 1.1 kohm, one unit a tap step",
+        f"* string, {UNITS} units of about 370 ohm, one unit a tap step",
+        "* 80 kohm in all, so its 15 uA is the regulator's minimum load: the pass never carries",
+        "* less, which keeps the output pole above the outer crossover at 0 mA and 50 pF.",
     ]
     for unit in range(UNITS):
         lines.append(f"xr{unit} {string_node(unit + 1)} {string_node(unit)} VSS rppd "

@@ -6,21 +6,23 @@
 xm1 fold_m FB tail tail sg13_hv_pmos w=600u l=0.5u ng=60 as=180p ad=180p ps=1272u pd=1272u
 xm2 fold_o VREF tail tail sg13_hv_pmos w=600u l=0.5u ng=60 as=180p ad=180p ps=1272u pd=1272u
 
-* tail, two PB units
-* 2 uA rather than 4 keeps the outer loop near 1.5 MHz, below the output pole at no load
-xtail tail PB VIN VIN sg13_hv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=34.4u pd=34.4u
+* tail, one PB unit
+* 1 uA halves gm1, so the outer loop crosses near 1.2 to 1.9 MHz, under the output pole at no load
+xtail tail PB VIN VIN sg13_hv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=17.2u pd=17.2u
 
-* fold sinks, NB units (5 uA and 17 uA), each side 1 uA of the pair plus 4 or 16
-xsink_m fold_m NB VSS VSS sg13_hv_nmos w=10u l=2u ng=5 as=3p ad=3p ps=26u pd=26u
-xsink_o fold_o NB VSS VSS sg13_hv_nmos w=34u l=2u ng=17 as=10.2p ad=10.2p ps=88.4u pd=88.4u
+* fold sinks, 1 um NB fingers (5 uA and 18.5 uA), each side 0.5 uA of the pair plus 4.5 or 18
+* Both sinks use the same finger, because 1 and 2 um fingers differ by about 10% in current
+* and that ratio error alone left the pair fully switched.
+xsink_m fold_m NB VSS VSS sg13_hv_nmos w=10u l=2u ng=10 as=3p ad=3p ps=26u pd=26u
+xsink_o fold_o NB VSS VSS sg13_hv_nmos w=37u l=2u ng=37 as=11.1p ad=11.1p ps=96.2u pd=96.2u
 
 * cascodes, weak inversion at equal density
-* 240 um by 0.5 um gives gm of 0.4 mS at 16 uA with a small source node, so the Cc path
+* 240 um by 0.5 um gives gm of 0.4 mS at 18 uA with a small source node, so the Cc path
 * stays a capacitor past the inner loop's crossover at 10 mA and 50 pF.
 xcas_m mirror ncas fold_m VSS sg13_hv_nmos w=60u l=0.5u ng=6 as=18p ad=18p ps=127u pd=127u
 xcas_o GATE ncas fold_o VSS sg13_hv_nmos w=240u l=0.5u ng=24 as=72p ad=72p ps=508u pd=508u
 
-* top mirror 1:4, 4 uA and 16 uA
+* top mirror 1:4, 4.5 uA and 18 uA
 xtop_m mirror mirror VIN VIN sg13_hv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=17.2u pd=17.2u
 xtop_o GATE mirror VIN VIN sg13_hv_pmos w=32u l=2u ng=4 as=9.6p ad=9.6p ps=68.8u pd=68.8u
 

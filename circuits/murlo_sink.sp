@@ -15,5 +15,5 @@ xcdetect VOUT detect cap_cmim w=36.5u l=36.5u
 * sink, 12 x the diode, which also raises the pass current at no load
 * It rests at 4.7 uA at tt, not 3.3: its drain sits at VOUT while the diode's is at 0.5 V,
 * and the 0.5 um length lets drain voltage lift the current.
-xmsink VOUT detect VSS VSS sg13_hv_nmos w=264u l=0.5u ng=24 as=80p ad=80p ps=580u pd=580u
+*xmsink VOUT detect VSS VSS sg13_hv_nmos w=264u l=0.5u ng=24 as=80p ad=80p ps=580u pd=580u
 .ends murlo_sink
