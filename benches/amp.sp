@@ -3,7 +3,7 @@ murlo_amp bench: error amplifier at its regulating point, loaded by the pass dev
 .param load=10m
 
 * supply, reference and amplifier current meter
-vin vin 0 {vdd}
+vin vin 0 dc {vdd} ac 0
 vsupply vin vin_amp 0
 vref vref 0 0.6
 
@@ -36,6 +36,7 @@ set num_threads=1
 option reltol=1e-4
 save v(vin) v(gate) v(fb) v(xamp.tail) i(vsupply)
 + @n.xamp.xm1.nsg13_hv_pmos[gm] @n.xamp.xcas_o.nsg13_hv_nmos[gm] @n.xamp.xtop_o.nsg13_hv_pmos[gds]
++ @n.xpass.xm1.nsg13_hv_pmos[gm] @n.xpass.xm1.nsg13_hv_pmos[gds]
 
 * regulating point (vforce is not selected here)
 dc vforce 0 0.1 0.1
@@ -43,12 +44,15 @@ let gm1 = @n.xamp.xm1.nsg13_hv_pmos[gm]
 let gmc = @n.xamp.xcas_o.nsg13_hv_nmos[gm]
 let gup = @n.xamp.xtop_o.nsg13_hv_pmos[gds]
 let vsg = v(xamp.tail) - v(fb)
+let pass_ratio = @n.xpass.xm1.nsg13_hv_pmos[gds]/@n.xpass.xm1.nsg13_hv_pmos[gm]
 let isupply = i(vsupply)
 let m_gm1 = -1
 let m_gmc = -1
 let m_gup = -1
 let m_vsg = -1
 let m_iq = -1
+let m_pass = -1
+meas dc m_pass find pass_ratio at=0
 meas dc m_gm1 find gm1 at=0
 meas dc m_gmc find gmc at=0
 meas dc m_gup find gup at=0
@@ -56,6 +60,7 @@ meas dc m_vsg find vsg at=0
 meas dc m_iq find isupply at=0
 set gm1_ok = $&m_gm1
 set gup_ok = $&m_gup
+set pass_ok = $&m_pass
 if m_gm1 > 0
   let out = m_gm1*1e6
   echo "gm1_us = $&out"
@@ -77,6 +82,7 @@ ac dec 5 0.5m 10
 let gain = db(v(gate)/v(fb))
 let m_gain = -1e3
 meas ac m_gain find gain at=1m
+set gain_ok = $&m_gain
 if m_gain > -1e3
   echo "gain_db = $&m_gain"
 end
@@ -100,8 +106,29 @@ if (m_rout > 0) & (gup > 0) & (gm1 > 0)
     echo "r_up_mohm = $&out"
     let out = db(0.5*gm1*rdn)
     echo "beta_gm1_rdn_db = $&out"
+    * VIN drives v/R_dn into GATE's NMOS side, and the pair answers through the 1:4 mirror
+    * with 2.5 gm1, so the low-frequency rejection is beta 2.5 gm1 R_dn.
+    let out = db(0.5*2.5*gm1*rdn)
+    echo "rejection_db = $&out"
   end
 end
+
+* GATE tracking of VIN with FB held: the loop must make up 1 - tracking
+alter iprobe acmag=0
+alter vin acmag=1
+ac dec 5 0.5m 10
+let tracking = mag(v(gate)/v(vin))
+let m_tracking = -1
+meas ac m_tracking find tracking at=1m
+* GATE must move 1 + gds/gm of the pass for each volt of VIN to hold the pass current.
+let gain = $gain_ok
+let pass_ratio = $pass_ok
+if (m_tracking > 0) & (gain > -1e3) & (pass_ratio > 0)
+  echo "gate_tracking = $&m_tracking"
+  let out = gain + db(0.5/abs(1 + pass_ratio - m_tracking))
+  echo "rejection_tracking_db = $&out"
+end
+alter vin acmag=0
 
 * GATE swing: FB forced well above and well below VREF, no load
 alter vselect dc=0
