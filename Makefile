@@ -8,7 +8,7 @@ RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
 BENCHES := regulation no_load trim dropout quiescent loop psrr load_step startup bias_startup noise amp bias divider
 
-.PHONY: all venv test pytest signoff results clean $(BENCHES)
+.PHONY: all venv test pytest signoff results layout clean $(BENCHES)
 
 all: test
 
@@ -27,6 +27,10 @@ $(BENCHES): venv
 results: venv
 	$(RUN) $(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --out build/results
 	cat build/results/spec/table.md
+
+# the core's GDS and its PNG
+layout:
+	$(PYTHON_EXE) layout/murlo_core.py --png
 
 pytest: venv
 	$(PYTHON) -m pytest -q
