@@ -1,5 +1,4 @@
 """Layout of murlo_core (bias, error amplifier, trimmed divider) from the SG13_dev PCells."""
-import math
 import os
 import sys
 from collections import namedtuple
@@ -18,9 +17,10 @@ PAIR_FINGER_W = 10.0
 PAIR_L = 0.5
 PAIR_ROWS = 2
 PB_UNIT = (8.0, 2.0)         # PMOS unit of the PB mirror and the top mirror
-NB_UNIT = (2.0, 2.0)         # NMOS unit of the NB mirror and the fold sinks
+NB_UNIT = (2.0, 2.0)         # NMOS unit of the NB mirror
 TAIL_UNITS = 2
 TOP_MIRROR_UNITS = 4         # xtop_o against the one unit of xtop_m
+SINK_UNIT = (2.0, 2.0)       # one finger of the fold sinks
 SINK_M_UNITS = 5
 SINK_O_UNITS = 17
 BIAS_MIRROR_UNITS = 4        # xm2 against the one unit of xm1
@@ -32,7 +32,7 @@ DIVIDER_TAP_TOP = 116        # units below the tap of code 0000
 TRIM_BITS = 4
 DIVIDER_UNIT_W = 1.0
 DIVIDER_UNIT_L = 4.0
-DIVIDER_ROWS = 3
+DIVIDER_ROWS = 9             # odd, so that the taps in the middle stay inside one row
 BIAS_RESISTOR_W = 0.5
 BIAS_RESISTOR_L = 142.0
 BIAS_RESISTOR_SEGMENTS = 5   # odd, so that its ends sit at the bottom and the top
@@ -52,13 +52,13 @@ TRACK_PITCH = 0.6
 WIRE = 0.3
 DIVIDER_PITCH = max(DIVIDER_UNIT_W + 1.4, 2.4)   # 2.4 um fits one tree switch per tap
 DIVIDER_ROW_PITCH = DIVIDER_UNIT_L + 1.6
-CAP_GAP = 3.0
+CAPACITOR_GAP = 1.5
 SPINE_GAP = 0.4
 
 # spines of vertical Metal3 trunks, from left to right; VSS sits between GATE and FB
-LEFT_SPINE = ["VIN", "PB", "NB", "su", "pcas", "bias_ncas", "ncas", "nr", "mirror", "GATE", "VSS", "SENSE", "FB", "fold_o",
-              "fold_m", "tail"]
-RIGHT_SPINE = [f"{name}{bit}" for bit in reversed(range(TRIM_BITS)) for name in ("n", "u", "tb", "t")]
+LEFT_SPINE = ["VIN", "PB", "NB", "su", "pcas", "bias_ncas", "bias_n2", "ncas", "mirror", "GATE", "VSS", "SENSE", "FB",
+              "fold_o", "fold_m", "tail"]
+RIGHT_SPINE = ["nr"] + [f"{name}{bit}" for bit in reversed(range(TRIM_BITS)) for name in ("n", "u", "tb", "t")]
 WIDE = {"VIN", "VSS"}
 RIGHT_PORTS = {"TRIM3", "TRIM2", "TRIM1", "TRIM0", "VREF", "NB", "GATE"}
 
@@ -70,7 +70,7 @@ layout = db.Layout()
 layout.dbu = 0.001
 core = layout.create_cell("murlo_core")
 variants = {}
-trunk_taps = {net: [] for net in LEFT_SPINE + RIGHT_SPINE}   # (y, lower layer) where a wire meets a trunk
+trunk_joins = {net: [] for net in LEFT_SPINE + RIGHT_SPINE}   # y of each wire that meets a trunk
 
 
 # drawing primitives
@@ -85,11 +85,11 @@ def box(layer, x1, y1, x2, y2):
     core.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(x1, y1, x2, y2))
 
 
-def hwire(layer, x1, x2, y, width=WIRE):
+def horizontal(layer, x1, x2, y, width=WIRE):
     box(layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
 
 
-def vwire(layer, x, y1, y2, width=WIRE):
+def vertical(layer, x, y1, y2, width=WIRE):
     box(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
 
 
@@ -100,9 +100,6 @@ def place(pcell, params, x, y, mirror=False):
         variants[key] = layout.create_cell(pcell, "SG13_dev", params)
     trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(snap(x), snap(y)))
     core.insert(db.DCellInstArray(variants[key].cell_index(), trans))
-
-
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
 
 def via(bottom, top, x, y, columns=1, rows=1, pads=()):
@@ -163,7 +160,7 @@ def draw_mos(device, x, level):
     for first, (_, pin_x, height) in enumerate((source, drain)):
         for index in range(first, device.fingers + 1, 2):
             via("Metal1", "Metal2", x + strip_x(device, index), level(height))
-        hwire("Metal2", x + strip_x(device, 0), x + strip_x(device, device.fingers), level(height))
+        horizontal("Metal2", x + strip_x(device, 0), x + strip_x(device, device.fingers), level(height))
         via("Metal2", "Metal3", pin_x, level(height))
 
 
@@ -206,16 +203,16 @@ def draw_channel(pins, tracks, level):
     """Tracks at level(i * TRACK_PITCH) and a Metal3 stub up from each pin."""
     for net, low, high in channel_spans(pins):
         y = level(tracks[net] * TRACK_PITCH)
-        hwire("Metal2", low, high, y)
+        horizontal("Metal2", low, high, y)
         for trunk in (LEFT_SPINE, RIGHT_SPINE):
             if net in trunk:
                 via("Metal2", "Metal3", spine_x(net), y)
-                trunk_taps[net].append(y)
+                trunk_joins[net].append(y)
         if net in RIGHT_PORTS:
             label(net, right_edge - 0.2, y)
     for net, x, y in pins:
         y_track = level(tracks[net] * TRACK_PITCH)
-        vwire("Metal3", x, y, y_track)
+        vertical("Metal3", x, y, y_track)
         via("Metal2", "Metal3", x, y_track)
 
 
@@ -238,17 +235,21 @@ def rail(net, x1, x2, y, tap):
     """Metal2 rail of RAIL_W centred at y over a substrate or well tie strip from x1 to x2."""
     length = round(x2 - x1)
     place(tap, {"w": f"{length}u", "l": "1u"}, x1, y - 0.5)
-    for index in range(int(length // 4) + 1):
-        via("Metal1", "Metal2", x1 + 0.5 + index * (length - 1) / max(1, length // 4), y)
-    hwire("Metal2", x1, x2, y, RAIL_W)
-    hwire("Metal2", spine_x(net) if net in LEFT_SPINE else x1, x1, y, RAIL_W)
+    count = max(2, length // 4)
+    for index in range(count):
+        via("Metal1", "Metal2", x1 + 0.5 + index * (length - 1) / (count - 1), y)
+    horizontal("Metal2", x1, x2, y, RAIL_W)
+    horizontal("Metal2", spine_x(net) if net in LEFT_SPINE else x1, x1, y, RAIL_W)
     if net in LEFT_SPINE:
         via("Metal2", "Metal3", spine_x(net), y, columns=3 if net in WIDE else 1, rows=3)
-        trunk_taps[net].append(y)
+        trunk_joins[net].append(y)
 
 
 def draw_row(devices, y, rail_net, flip=False, drops=None):
-    """Devices over a rail, and the channel of their other nets above (below, flipped); returns the top."""
+    """Devices over a rail, and the channel of their other nets above (below, flipped); returns the top.
+
+    drops maps nets that run straight down to a point under the row (the divider's taps) to its y.
+    """
     drops = drops or {}
     positions = row_positions(devices, x_devices)
     tallest = max(device.w for device in devices)
@@ -266,7 +267,7 @@ def draw_row(devices, y, rail_net, flip=False, drops=None):
     x1, x2 = positions[0] - 1.2, positions[-1] + activ_width(devices[-1]) + 1.0
     rail(rail_net, x1, x2, level(RAIL_W / 2), "ntap1" if devices[0].kind == "p" else "ptap1")
     if rail_net in WIDE:
-        hwire("Metal2", x2, right_edge, level(RAIL_W / 2), RAIL_W)
+        horizontal("Metal2", x2, right_edge, level(RAIL_W / 2), RAIL_W)
         label(rail_net, right_edge - 0.2, level(RAIL_W / 2))
     box("ThickGateOx", x1, level(ACTIV_Y - 1.0), x2, level(ACTIV_Y + tallest + 0.8))
     if devices[0].kind == "p":
@@ -276,10 +277,10 @@ def draw_row(devices, y, rail_net, flip=False, drops=None):
 
     for net, x, height in pins:
         if net == rail_net:
-            vwire("Metal3", x, level(height), level(RAIL_W / 2))
+            vertical("Metal3", x, level(height), level(RAIL_W / 2))
             via("Metal2", "Metal3", x, level(RAIL_W / 2))
         elif net in drops:
-            vwire("Metal3", x, level(height), drops[net])
+            vertical("Metal3", x, level(height), drops[net])
     draw_channel([(net, x, level(height)) for net, x, height in channel], tracks,
                  lambda height: level(channel_y + height))
     return y + row_height
@@ -317,9 +318,9 @@ def draw_pair_row(x, origin, sign, row):
             net = "fold_m" if pattern[index // 2 - 1] == "A" else "fold_o"
         via("Metal1", "Metal2", x + strip_x(device, index), level(straps[net]))
     for net, height in straps.items():
-        hwire("Metal2", spine_x(net), x + strip_x(device, fingers), level(height), 0.6)
+        horizontal("Metal2", spine_x(net), x + strip_x(device, fingers), level(height), 0.6)
         via("Metal2", "Metal3", spine_x(net), level(height), rows=2)
-        trunk_taps[net].append(level(height))
+        trunk_joins[net].append(level(height))
 
     # gate bars: one a unit, one a dummy finger
     near, far = level(top + 1.4), level(top + 2.0)
@@ -331,7 +332,7 @@ def draw_pair_row(x, origin, sign, row):
         contact_x = x + finger_x(device, first + row % 2) + PAIR_L / 2
         box("Cont", contact_x - 0.08, level(top + 0.32), contact_x + 0.08, level(top + 0.48))
         box("Metal1", contact_x - 0.15, level(top + 0.25), contact_x + 0.15, level(top + 0.55))
-        vwire("Metal1", contact_x, level(top + 0.4), tracks[side], 0.2)
+        vertical("Metal1", contact_x, level(top + 0.4), tracks[side], 0.2)
         via("Metal1", "Metal2", contact_x, tracks[side])
     for finger, strip in ((0, 0), (fingers - 1, fingers)):
         finger_left = x + finger_x(device, finger)
@@ -354,15 +355,12 @@ def draw_pair(y):
     draw_pair_row(x, y + height, -1, 1)
     box("ThickGateOx", x - 1.0, y + ACTIV_Y - 1.0, right + 1.0, y + height - ACTIV_Y + 1.0)
     box("NWell", x - 1.4, y - 0.2, right + 1.4, y + height + 0.2)
-    for net, height_above in (("FB", middle - 0.3), ("VREF", middle + 0.3)):
-        track_y = y + height_above
-        if net == "FB":
-            hwire("Metal2", spine_x(net), right, track_y)
-            via("Metal2", "Metal3", spine_x(net), track_y)
-            trunk_taps[net].append(track_y)
-        else:
-            hwire("Metal2", x, right_edge, track_y)
-            label(net, right_edge - 0.2, track_y)
+    feedback_y, reference_y = y + middle - 0.3, y + middle + 0.3
+    horizontal("Metal2", spine_x("FB"), right, feedback_y)
+    via("Metal2", "Metal3", spine_x("FB"), feedback_y)
+    trunk_joins["FB"].append(feedback_y)
+    horizontal("Metal2", x, right_edge, reference_y)
+    label("VREF", right_edge - 0.2, reference_y)
     return y + height
 
 
@@ -376,7 +374,7 @@ def unit_x(row, index):
 
 
 def divider_node(node):
-    """(x, y) of the head where node (units below it) sits; a node inside a row is the jumper's middle."""
+    """(x, y) of node, the joint with node units below it; inside a row, the middle of its jumper."""
     per_row = DIVIDER_UNITS // DIVIDER_ROWS
     row, index = divmod(node, per_row)
     at_top = node % 2 == 1
@@ -390,7 +388,7 @@ def divider_node(node):
 
 
 def draw_divider():
-    """Units, jumpers, turnarounds and dummies; returns the taps' (x, y) by net."""
+    """Units, jumpers, turnarounds, dummies, the ends and a via up at each tap."""
     per_row = DIVIDER_UNITS // DIVIDER_ROWS
     params = {"w": f"{DIVIDER_UNIT_W:g}u", "l": f"{DIVIDER_UNIT_L:g}u"}
     head = 0.15
@@ -404,65 +402,60 @@ def draw_divider():
                     via("Metal1", "Metal2", x + DIVIDER_UNIT_W / 2, y)
     top_head = divider_y + (DIVIDER_ROWS - 1) * DIVIDER_ROW_PITCH + DIVIDER_UNIT_L + 0.28
     for index in (-1, per_row):
-        vwire("Metal2", unit_x(0, index) + DIVIDER_UNIT_W / 2, RAIL_W / 2, top_head)
+        vertical("Metal2", unit_x(0, index) + DIVIDER_UNIT_W / 2, RAIL_W / 2, top_head)
 
     # jumpers inside the rows, turnarounds between them on Metal2
     for node in range(1, DIVIDER_UNITS):
         x, y = divider_node(node)
         row, index = divmod(node, per_row)
         if index:
-            hwire("Metal1", unit_x(row, index - 1) + DIVIDER_UNIT_W / 2, unit_x(row, index) + DIVIDER_UNIT_W / 2,
+            horizontal("Metal1", unit_x(row, index - 1) + DIVIDER_UNIT_W / 2, unit_x(row, index) + DIVIDER_UNIT_W / 2,
                   y, 2 * head)
             continue
         below = divider_y + (row - 1) * DIVIDER_ROW_PITCH
         lower_y = below + DIVIDER_UNIT_L + 0.28 if node % 2 else below - 0.28
         for head_y in (lower_y, y):
             via("Metal1", "Metal2", x, head_y)
-        vwire("Metal2", x, lower_y, y)
+        vertical("Metal2", x, lower_y, y)
 
     # ends: VSS to the rail, SENSE up to its line
     x, y = divider_node(0)
     via("Metal1", "Metal2", x, y)
-    vwire("Metal2", x, RAIL_W / 2, y)
+    vertical("Metal2", x, RAIL_W / 2, y)
     x, y = divider_node(DIVIDER_UNITS)
     via("Metal1", "Metal2", x, y)
-    vwire("Metal2", x, y, sense_y)
-    hwire("Metal2", spine_x("SENSE"), right_edge, sense_y)
+    vertical("Metal2", x, y, sense_y)
+    horizontal("Metal2", spine_x("SENSE"), right_edge, sense_y)
     via("Metal2", "Metal3", spine_x("SENSE"), sense_y)
-    trunk_taps["SENSE"].append(sense_y)
+    trunk_joins["SENSE"].append(sense_y)
     label("SENSE", right_edge - 0.2, sense_y)
 
-    taps = {}
     for code in range(2 ** TRIM_BITS):
         node = DIVIDER_TAP_TOP - code
         assert node % per_row, "a tap on a turnaround"
-        x, y = divider_node(node)
-        via("Metal1", "Metal3", x, y, pads=("Metal2",))
-        taps[f"s{node}"] = (x, y)
-    return taps
+        via("Metal1", "Metal3", *divider_node(node), pads=("Metal2",))
 
 
 def draw_bias_resistor(x):
-    """xr1 in series segments: VSS at the bottom, nr at the top."""
+    """xr1 in series segments from VSS at the bottom left to nr at the top right."""
     length = BIAS_RESISTOR_L / BIAS_RESISTOR_SEGMENTS
     bottom = divider_y
 
     def centre(segment):
-        return x + (BIAS_RESISTOR_SEGMENTS - 1 - segment) * (BIAS_RESISTOR_W + 1.0) + BIAS_RESISTOR_W / 2
+        return x + segment * (BIAS_RESISTOR_W + 1.0) + BIAS_RESISTOR_W / 2
 
     for segment in range(BIAS_RESISTOR_SEGMENTS):
         place("rppd", {"w": f"{BIAS_RESISTOR_W:g}u", "l": f"{length:g}u"}, centre(segment) - BIAS_RESISTOR_W / 2,
               bottom)
     for segment in range(BIAS_RESISTOR_SEGMENTS - 1):
         y = bottom + length + 0.28 if segment % 2 == 0 else bottom - 0.28
-        hwire("Metal1", centre(segment), centre(segment + 1), y)
+        horizontal("Metal1", centre(segment), centre(segment + 1), y)
     via("Metal1", "Metal2", centre(0), bottom - 0.28)
-    vwire("Metal2", centre(0), RAIL_W / 2, bottom - 0.28)
+    vertical("Metal2", centre(0), RAIL_W / 2, bottom - 0.28)
     nr_y = bottom + length + 0.28
-    hwire("Metal1", spine_x("nr"), centre(BIAS_RESISTOR_SEGMENTS - 1), nr_y)
+    horizontal("Metal1", spine_x("nr"), centre(BIAS_RESISTOR_SEGMENTS - 1), nr_y)
     via("Metal1", "Metal3", spine_x("nr"), nr_y, pads=("Metal2",))
-    trunk_taps["nr"].append(nr_y)
-    return bottom + length + 0.43
+    trunk_joins["nr"].append(nr_y)
 
 
 # capacitors in a column, plates to the left spine on Metal4
@@ -481,16 +474,16 @@ def draw_capacitors(x):
             if net not in LEFT_SPINE:
                 continue
             width = RAIL_W if net in WIDE else 0.6
-            hwire("Metal4", tab_x, spine_x(net), tab_y, width)
+            horizontal("Metal4", tab_x, spine_x(net), tab_y, width)
             via("Metal3", "Metal4", spine_x(net), tab_y, columns=3 if net in WIDE else 1,
                 rows=3 if net in WIDE else 1)
-            trunk_taps[net].append(tab_y)
+            trunk_joins[net].append(tab_y)
         if bottom_net == "CC":
             box("Metal5", x - 0.6, bottom_y - 0.6, x - 2.6, bottom_y + 0.6)
             via("Metal2", "Metal5", x - 2.0, bottom_y, columns=2, rows=2)
-            hwire("Metal2", 0.0, x - 2.0, bottom_y, 0.6)
+            horizontal("Metal2", 0.0, x - 2.0, bottom_y, 0.6)
             label("CC", 0.2, bottom_y)
-        y += side + 1.2 + CAP_GAP
+        y += side + 1.2 + CAPACITOR_GAP
     return y
 
 
@@ -501,16 +494,20 @@ def spread(count, total):
     return {int((index + 0.5) * total / count) for index in range(count)}
 
 
-def amplifier_nmos():
-    """Fold sinks with the 5 spread through the 17, the NB 1:4 pair, cascodes and their bias."""
+def sink_row():
+    """Fold sinks with the fold_m units spread through them, dummies at the ends, then the NB 1:4 pair."""
     sinks = SINK_M_UNITS + SINK_O_UNITS
     spread_m = spread(SINK_M_UNITS, sinks)
-    dummy = unit("n", NB_UNIT, "VSS", "VSS", "VSS")
-    row = [dummy] + [unit("n", NB_UNIT, "fold_m" if index in spread_m else "fold_o", "NB", "VSS")
+    dummy = unit("n", SINK_UNIT, "VSS", "VSS", "VSS")
+    row = [dummy] + [unit("n", SINK_UNIT, "fold_m" if index in spread_m else "fold_o", "NB", "VSS")
                      for index in range(sinks)] + [dummy]
     half = unit("n", NB_UNIT, "bias_n2", "NB", "nr", fingers=BIAS_MIRROR_UNITS // 2)
-    row += [half, unit("n", NB_UNIT, "NB", "NB", "VSS"), half]
-    row += [
+    return row + [half, unit("n", NB_UNIT, "NB", "NB", "VSS"), half]
+
+
+def cascode_row():
+    """Bias cascodes and start-up pull-down, the fold cascodes and their gate bias."""
+    return [
         Mos("n", 2.0, 2.0, 4, "PB", "bias_ncas", "bias_n2"),
         Mos("n", 1.0, 16.0, 1, "bias_ncas", "bias_ncas", "VSS"),
         Mos("n", 1.0, 2.0, 1, "pcas", "NB", "VSS"),
@@ -520,7 +517,6 @@ def amplifier_nmos():
         Mos("n", 7.5, 0.5, 2, "ncas", "ncas", "nstack"),
         Mos("n", 2.0, 8.0, 1, "nstack", "ncas", "VSS"),
     ]
-    return row
 
 
 def divider_nmos(taps):
@@ -530,14 +526,12 @@ def divider_nmos(taps):
                for code in range(2 ** TRIM_BITS)]
     level_1 = [device._replace(x=taps[device.source][0] - 0.15) for device in level_1]
     upper = []
-    for level in range(1, TRIM_BITS):
-        for index in range(2 ** (TRIM_BITS - level)):
-            drain = "FB" if level == TRIM_BITS - 1 else f"m{level + 1}_{index >> 1}"
-            gate = f"t{level}" if index % 2 else f"tb{level}"
-            upper.append(unit("n", switch, drain, gate, f"m{level}_{index}"))
-    left = min(device.x for device in level_1)
-    width = sum(activ_width(device) + DEVICE_GAP for device in upper)
-    upper[0] = upper[0]._replace(x=left - width)
+    for stage in range(1, TRIM_BITS):
+        for index in range(2 ** (TRIM_BITS - stage)):
+            drain = "FB" if stage == TRIM_BITS - 1 else f"m{stage + 1}_{index >> 1}"
+            gate = f"t{stage}" if index % 2 else f"tb{stage}"
+            upper.append(unit("n", switch, drain, gate, f"m{stage}_{index}"))
+    upper[0] = upper[0]._replace(x=max(device.x for device in level_1) + DIVIDER_PITCH)
     buffers = []
     for bit in reversed(range(TRIM_BITS)):
         buffers += [
@@ -546,9 +540,7 @@ def divider_nmos(taps):
             unit("n", (1.0, 0.45), f"tb{bit}", f"u{bit}", "VSS"),
             unit("n", (1.0, 0.45), f"t{bit}", f"tb{bit}", "VSS"),
         ]
-    right = max(device.x for device in level_1) + 2.4
-    buffers[0] = buffers[0]._replace(x=right)
-    return upper + sorted(level_1, key=lambda device: device.x) + buffers
+    return sorted(level_1, key=lambda device: device.x) + upper + buffers
 
 
 def pmos_row():
@@ -577,7 +569,7 @@ def pmos_row():
     return row
 
 
-# floor plan: capacitors, left spine, bias resistor, devices, right spine
+# floor plan: capacitors, left spine, devices with the bias resistor right of the divider, right spine
 
 def spine_positions_from(x, nets):
     positions = {}
@@ -588,48 +580,48 @@ def spine_positions_from(x, nets):
     return positions, x
 
 
-cap_x = 3.0
-cap_width = max(side for side, _, _ in CAPACITORS) + 6.0
-spine_positions, x_after_spine = spine_positions_from(cap_x + cap_width, LEFT_SPINE)
-bias_resistor_x = x_after_spine + 1.0
-x_devices = bias_resistor_x + BIAS_RESISTOR_SEGMENTS * (BIAS_RESISTOR_W + 1.0) + 2.0
+capacitor_x = 3.0
+capacitor_width = max(side for side, _, _ in CAPACITORS) + 6.0
+spine_positions, x_devices = spine_positions_from(capacitor_x + capacitor_width, LEFT_SPINE)
+x_devices += 1.0
 divider_y = RAIL_W + 1.5
 sense_y = divider_y + (DIVIDER_ROWS - 1) * DIVIDER_ROW_PITCH + DIVIDER_UNIT_L + 1.4
+bias_resistor_x = unit_x(0, DIVIDER_UNITS // DIVIDER_ROWS) + DIVIDER_UNIT_W + 3.0
 
 # the taps fix the first tree level, so the divider is placed before the rows are measured
-right_edge = 0.0
 taps = {f"s{DIVIDER_TAP_TOP - code}": divider_node(DIVIDER_TAP_TOP - code) for code in range(2 ** TRIM_BITS)}
-rows = [divider_nmos(taps), amplifier_nmos(), pmos_row()]
+rows = [divider_nmos(taps), sink_row(), cascode_row(), pmos_row()]
 widest = max(x + activ_width(device) for devices in rows
              for device, x in zip(devices, row_positions(devices, x_devices)))
-widest = max(widest, unit_x(0, DIVIDER_UNITS // DIVIDER_ROWS) + DIVIDER_UNIT_W)
+widest = max(widest, bias_resistor_x + BIAS_RESISTOR_SEGMENTS * (BIAS_RESISTOR_W + 1.0))
 right_positions, right_edge = spine_positions_from(widest + 2.0, RIGHT_SPINE)
 spine_positions.update(right_positions)
 right_edge += 1.0
 
 
 def main():
-    hwire("Metal2", spine_x("VSS"), right_edge, RAIL_W / 2, RAIL_W)
+    horizontal("Metal2", spine_x("VSS"), right_edge, RAIL_W / 2, RAIL_W)
     via("Metal2", "Metal3", spine_x("VSS"), RAIL_W / 2, columns=3, rows=3)
-    trunk_taps["VSS"].append(RAIL_W / 2)
+    trunk_joins["VSS"].append(RAIL_W / 2)
     label("VSS", right_edge - 0.2, RAIL_W / 2)
     draw_divider()
     draw_bias_resistor(bias_resistor_x)
     drops = {net: y for net, (_, y) in taps.items()}
     y = draw_row(rows[0], sense_y + 1.2, "VSS", drops=drops)
     y = draw_row(rows[1], y, "VSS")
+    y = draw_row(rows[2], y, "VSS")
     y = draw_pair(y + 0.6)
-    y = draw_row(rows[2], y + 1.2, "VIN", flip=True)
-    cap_top = draw_capacitors(cap_x)
+    y = draw_row(rows[3], y + 1.2, "VIN", flip=True)
+    capacitors_top = draw_capacitors(capacitor_x)
 
     # trunks
-    for net, ys in trunk_taps.items():
+    for net, ys in trunk_joins.items():
         assert len(ys) > 1, f"trunk {net} joins nothing"
-        vwire("Metal3", spine_x(net), min(ys), max(ys), RAIL_W if net in WIDE else WIRE)
+        vertical("Metal3", spine_x(net), min(ys), max(ys), RAIL_W if net in WIDE else WIRE)
 
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     layout.write(GDS)
-    print(f"wrote {GDS}: {right_edge:.1f} by {max(y, cap_top):.1f} um")
+    print(f"wrote {GDS}: {right_edge:.1f} by {max(y, capacitors_top):.1f} um")
     if "--png" in sys.argv:
         import klayout.lay as lay
         view = lay.LayoutView()
@@ -637,7 +629,7 @@ def main():
         view.load_layer_props(KLAYOUT_TECH + "/tech/sg13g2.lyp")
         view.max_hier()
         view.zoom_fit()
-        view.save_image(PNG, 1200, int(1200 * max(y, cap_top) / right_edge))
+        view.save_image(PNG, 1200, int(1200 * max(y, capacitors_top) / right_edge))
 
 
 main()
