@@ -582,8 +582,8 @@ def spine_positions_from(x, nets):
 
 capacitor_x = 3.0
 capacitor_width = max(side for side, _, _ in CAPACITORS) + 6.0
-spine_positions, x_devices = spine_positions_from(capacitor_x + capacitor_width, LEFT_SPINE)
-x_devices += 1.0
+spine_positions, spine_end = spine_positions_from(capacitor_x + capacitor_width, LEFT_SPINE)
+x_devices = spine_end + 1.0
 divider_y = RAIL_W + 1.5
 sense_y = divider_y + (DIVIDER_ROWS - 1) * DIVIDER_ROW_PITCH + DIVIDER_UNIT_L + 1.4
 bias_resistor_x = unit_x(0, DIVIDER_UNITS // DIVIDER_ROWS) + DIVIDER_UNIT_W + 3.0
