@@ -5,10 +5,12 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
+# a Python with KLayout's module, for the kit's PCells
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 BENCHES := regulation no_load trim dropout quiescent loop psrr load_step startup bias_startup noise amp bias divider
 
-.PHONY: all venv test pytest signoff results crossings clean $(BENCHES)
+.PHONY: all venv test pytest signoff results layout crossings clean $(BENCHES)
 
 all: test
 
@@ -27,6 +29,10 @@ $(BENCHES): venv
 results: venv
 	$(RUN) $(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --out build/results
 	cat build/results/spec/table.md
+
+# the core's GDS and its PNG
+layout:
+	$(KLAYOUT_PYTHON) layout/murlo_core.py --png
 
 # runs outside CI at the crossings of the ranges, recorded in doc/crossings.md
 CROSSINGS := runs/crossings.toml

@@ -92,3 +92,37 @@ milliamperes needs a gain stage in the detector; it is not built yet.
 The stretch row reads 140 uVrms at tt, against 80. It was 85 uVrms before the tail was halved.
 The fold sinks and mirror devices are small strong-inversion units, so their flicker noise
 is likely the larger part; this has not been broken down yet.
+
+## Fold sinks of two finger widths
+
+With the tail halved to 1 uA for the no-load margin, the output fold sink needs 18.5 units of
+the 2 um by 2 um NB unit. We first drew it as 37 fingers of 1 um beside the 5 fingers of 2 um of
+the mirror side. VOUT then sat at 1.385 V at no load (slow_cold_bcs, a run of the loop deck)
+with FB 92 mV above VREF. The 1 um fingers carry about 10% more current per micrometre than the
+2 um ones, so the output side sank 19.0 uA where the mirror returned 18.0, and the pair had to
+switch fully to make up the difference. Both fold sinks now use the same 1 um finger (10 and 37).
+
+## Reference node stalls the ramped benches
+
+On the five corners, bias_startup stopped with "timestep too small ... trouble with node vref"
+at slow_cold_bcs and 3.3 V, and the quiescent transient did the same at ff, -40 C and 3.3 V.
+Both stopped where VIN passed about 0.72 V, and VREF was jittering by a few tenths of a
+millivolt on 10 ns steps. The bench feeds VREF through 10 kohm, so the node is held by nothing
+but the gate charge of the 300 um2 input device, whose channel forms at that supply. Looser
+tolerances (trtol, chgtol, vntol) cured one case and not the other. The ramped benches
+(startup, bias_startup, quiescent) now give the reference 1 pF of decoupling at the pin, as a
+reference output has; 0.3 pF was not enough in the bias_startup case. Both cases then run.
+
+## Rejection budget against the measured rejection
+
+The plan's budget for the rejection at 1 kHz, beta 2.5 gm1 R_dn, reads 46.7 dB at tt while the
+psrr bench measures 65.6 dB (runs of the amp and psrr benches at tt, schematic). The budget
+assumes that GATE follows VIN only by R_dn/(R_up + R_dn), about 0.59. The amp bench measures
+0.97. The diode side of the top mirror sits on a scaled copy of the same NMOS cascode at a
+quarter of the current, so its output resistance is about 4 R_dn. When VIN lifts both drains,
+its current grows by about v/(4 R_dn), and the 1:4 mirror returns four times that to GATE,
+which is the v/R_dn that the output side draws. With an ideal 1 uA source in place of the tail
+device (a scratch copy of the amp deck at tt) the tracking is 1.03, so the tail's own output
+conductance pulls slightly the other way. The bench now prints the measured tracking and the rejection that follows from it,
+beta gain/(1 + gds/gm of the pass - tracking), which is 65.0 dB at tt against 65.6 dB from the
+psrr bench. The budget row itself stays on the plan's equation and stays open.
