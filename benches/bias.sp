@@ -43,7 +43,7 @@ let iref_line_pct = 100*abs(iline[length(iline)-1]/iline[0] - 1)
 echo "iref_line_pct = $&iref_line_pct"
 
 * start-up
-save all @n.xfast.xsu1.nsg13_hv_pmos[ids] @n.xfast.xsu2.nsg13_hv_pmos[ids] @n.xfast.xsu4.nsg13_hv_pmos[ids]
+save all @n.xfast.xsu1.nsg13_hv_pmos[ids] @n.xfast.xweak4.nsg13_hv_pmos[ids] @n.xfast.xsu2.nsg13_hv_pmos[ids] @n.xfast.xsu4.nsg13_hv_pmos[ids]
 tran 20n 1.1m 0 100n
 let last = length(time) - 1
 let ifast = -i(vnf)
@@ -54,7 +54,7 @@ let iop = $iop
 
 * block current without the bench's PMOS consumer
 let iq_ua = (-i(vfast)[last] - i(vpf)[last])*1e6
-let istart_na = (abs(@n.xfast.xsu1.nsg13_hv_pmos[ids][last]) + abs(@n.xfast.xsu2.nsg13_hv_pmos[ids][last]) + abs(@n.xfast.xsu4.nsg13_hv_pmos[ids][last]))*1e9
+let istart_na = (abs(@n.xfast.xsu1.nsg13_hv_pmos[ids][last]) + abs(@n.xfast.xweak4.nsg13_hv_pmos[ids][last]) + abs(@n.xfast.xsu2.nsg13_hv_pmos[ids][last]) + abs(@n.xfast.xsu4.nsg13_hv_pmos[ids][last]))*1e9
 echo "iq_ua = $&iq_ua"
 echo "istart_na = $&istart_na"
 
