@@ -1,5 +1,8 @@
 murlo_amp bench: error amplifier at its regulating point, loaded by the pass device
 
+* a block of the drawn core, simulated here as its schematic
+.include $ROOT/circuits/murlo_amp.sp
+
 .param load=10m
 
 * supply, reference and amplifier current meter

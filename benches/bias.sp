@@ -1,5 +1,8 @@
 murlo_bias testbench
 
+* a block of the drawn core, simulated here as its schematic
+.include $ROOT/circuits/murlo_bias.sp
+
 .options method=gear reltol=1e-4
 
 * 10 us ramp

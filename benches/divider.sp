@@ -1,5 +1,8 @@
 murlo divider bench: tap ratios, string and buffer current, tree resistance, feed-forward and trim skew
 
+* a block of the drawn core, simulated here as its schematic
+.include $ROOT/circuits/murlo_divider.sp
+
 * start and end codes of the trim transient, TRIM3 first
 .param start3=1 start2=0 start1=0 start0=0
 .param end3=1 end2=0 end1=0 end0=0

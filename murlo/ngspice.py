@@ -75,7 +75,6 @@ def regulator_deck(title, root, netlist, supply, load):
 {leaf_includes(root, netlist)}
 .include {root}/benches/pins.sp
 .include {root}/benches/load.sp
-.include {root}/circuits/murlo_core.sp
 .include {root}/circuits/murlo.sp
 .param bit3=1 bit2=0 bit1=0 bit0=0
 
