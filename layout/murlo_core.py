@@ -24,6 +24,8 @@ SINK_UNIT = (1.0, 2.0)       # one finger of the fold sinks
 SINK_M_UNITS = 10
 SINK_O_UNITS = 37
 BIAS_MIRROR_UNITS = 4        # xm2 against the one unit of xm1
+WEAK_UNIT = (0.5, 50.0)      # one of the start-up's weak pull-up PMOS
+WEAK_UNITS = 4
 CASCODE_FINGER_W = 10.0
 CASCODE_M_FINGERS = 6
 CASCODE_O_FINGERS = 24
@@ -54,10 +56,11 @@ DIVIDER_PITCH = max(DIVIDER_UNIT_W + 1.4, 2.4)   # 2.4 um fits one tree switch p
 DIVIDER_ROW_PITCH = DIVIDER_UNIT_L + 1.6
 CAPACITOR_GAP = 1.5
 SPINE_GAP = 0.4
+STACK_PITCH = 2.0            # devices stacked in one column
 
 # spines of vertical Metal3 trunks, from left to right; VSS sits between GATE and FB
-LEFT_SPINE = ["VIN", "PB", "NB", "su", "pcas", "bias_ncas", "bias_n2", "ncas", "mirror", "GATE", "VSS", "SENSE", "FB",
-              "fold_o", "fold_m", "tail"]
+LEFT_SPINE = ["VIN", "PB", "NB", "su", "dead", "pcas", "bias_ncas", "bias_n2", "ncas", "mirror", "GATE", "VSS", "SENSE",
+              "FB", "fold_o", "fold_m", "tail"]
 RIGHT_SPINE = ["nr"] + [f"{name}{bit}" for bit in reversed(range(TRIM_BITS)) for name in ("n", "u", "tb", "t")]
 WIDE = {"VIN", "VSS"}
 RIGHT_PORTS = {"TRIM3", "TRIM2", "TRIM1", "TRIM0", "VREF", "NB", "GATE"}
@@ -111,7 +114,8 @@ def via(bottom, top, x, y, columns=1, rows=1, pads=()):
 
 # MOS devices
 
-Mos = namedtuple("Mos", "kind w l fingers drain gate source x", defaults=(None,))
+# x fixes a device's left edge; y > 0 moves its active area y away from the rail, into the column of the device before
+Mos = namedtuple("Mos", "kind w l fingers drain gate source x y", defaults=(None, 0.0))
 
 
 def unit(kind, size, drain, gate, source, fingers=1):
@@ -225,7 +229,10 @@ def label(net, x, y):
 def row_positions(devices, x):
     positions = []
     for device in devices:
-        x = device.x if device.x is not None else x
+        if device.y:
+            x = positions[-1]
+        elif device.x is not None:
+            x = device.x
         positions.append(x)
         x += activ_width(device) + DEVICE_GAP
     return positions
@@ -252,10 +259,17 @@ def draw_row(devices, y, rail_net, flip=False, drops=None):
     """
     drops = drops or {}
     positions = row_positions(devices, x_devices)
-    tallest = max(device.w for device in devices)
-    pins = [(net, pin_x, ACTIV_Y + height) for device, x in zip(devices, positions)
+    tallest = max(device.y + device.w for device in devices)
+    pins = [(net, pin_x, ACTIV_Y + device.y + height) for device, x in zip(devices, positions)
             for net, pin_x, height in mos_pins(device, x)]
-    channel = [pin for pin in pins if pin[0] != rail_net and pin[0] not in drops]
+
+    # a net whose pins all sit in one column of stacked devices is joined there
+    columns = {}
+    for net, pin_x, height in pins:
+        columns.setdefault(net, []).append((pin_x, height))
+    local = {net: spots[0][1] for net, spots in columns.items()
+             if len(spots) > 1 and len({pin_x for pin_x, _ in spots}) == 1 and net not in LEFT_SPINE + RIGHT_SPINE}
+    channel = [pin for pin in pins if pin[0] != rail_net and pin[0] not in drops and pin[0] not in local]
     tracks = pack(channel_spans(channel))
     channel_y = ACTIV_Y + tallest + 1.2
     row_height = channel_y + len(set(tracks.values())) * TRACK_PITCH + 0.8
@@ -273,7 +287,7 @@ def draw_row(devices, y, rail_net, flip=False, drops=None):
     if devices[0].kind == "p":
         box("NWell", x1 - 0.8, level(-0.2), x2 + 0.8, level(ACTIV_Y + tallest + 1.0))
     for device, x in zip(devices, positions):
-        draw_mos(device, x, lambda height: level(ACTIV_Y + height))
+        draw_mos(device, x, lambda height: level(ACTIV_Y + device.y + height))
 
     for net, x, height in pins:
         if net == rail_net:
@@ -281,6 +295,8 @@ def draw_row(devices, y, rail_net, flip=False, drops=None):
             via("Metal2", "Metal3", x, level(RAIL_W / 2))
         elif net in drops:
             vertical("Metal3", x, level(height), drops[net])
+        elif net in local:
+            vertical("Metal3", x, level(height), level(local[net]))
     draw_channel([(net, x, level(height)) for net, x, height in channel], tracks,
                  lambda height: level(channel_y + height))
     return y + row_height
@@ -495,14 +511,14 @@ def spread(count, total):
 
 
 def sink_row():
-    """Fold sinks with the fold_m units spread through them, dummies at the ends, then the NB 1:4 pair."""
+    """Fold sinks with the fold_m units spread through them, dummies at the ends, the NB 1:4 pair, the detector."""
     sinks = SINK_M_UNITS + SINK_O_UNITS
     spread_m = spread(SINK_M_UNITS, sinks)
     dummy = unit("n", SINK_UNIT, "VSS", "VSS", "VSS")
     row = [dummy] + [unit("n", SINK_UNIT, "fold_m" if index in spread_m else "fold_o", "NB", "VSS")
                      for index in range(sinks)] + [dummy]
     half = unit("n", NB_UNIT, "bias_n2", "NB", "nr", fingers=BIAS_MIRROR_UNITS // 2)
-    return row + [half, unit("n", NB_UNIT, "NB", "NB", "VSS"), half]
+    return row + [half, unit("n", NB_UNIT, "NB", "NB", "VSS"), half, unit("n", NB_UNIT, "dead", "NB", "VSS")]
 
 
 def cascode_row():
@@ -511,7 +527,7 @@ def cascode_row():
         Mos("n", 2.0, 2.0, 4, "PB", "bias_ncas", "bias_n2"),
         Mos("n", 1.0, 16.0, 1, "bias_ncas", "bias_ncas", "VSS"),
         Mos("n", 1.0, 2.0, 1, "pcas", "NB", "VSS"),
-        Mos("n", 1.0, 2.0, 1, "su", "VSS", "VSS"),
+        Mos("n", 1.0, 2.0, 1, "su", "dead", "VSS"),
         Mos("n", CASCODE_FINGER_W, 0.5, CASCODE_M_FINGERS, "mirror", "ncas", "fold_m"),
         Mos("n", CASCODE_FINGER_W, 0.5, CASCODE_O_FINGERS, "GATE", "ncas", "fold_o"),
         Mos("n", 7.5, 0.5, 2, "ncas", "ncas", "nstack"),
@@ -544,7 +560,10 @@ def divider_nmos(taps):
 
 
 def pmos_row():
-    """Top mirror (mirror unit in the middle, dummies at the ends), PB mirror, cascode bias, start-up, buffers."""
+    """Top mirror (mirror unit in the middle, dummies at the ends), PB mirror, cascode bias, start-up, buffers.
+
+    The weak pull-up is one column of long devices in series, its chain turning at alternate ends.
+    """
     dummy = unit("p", PB_UNIT, "VIN", "VIN", "VIN")
     outputs = [unit("p", PB_UNIT, "GATE", "mirror", "VIN")] * TOP_MIRROR_UNITS
     half = TOP_MIRROR_UNITS // 2
@@ -560,6 +579,11 @@ def pmos_row():
         Mos("p", 0.5, 2.0, 1, "NB", "su", "VIN"),
         Mos("p", 0.5, 2.0, 1, "bias_ncas", "su", "VIN"),
     ]
+    chain = ["VIN"] + [f"weak{index}" for index in range(1, WEAK_UNITS)] + ["dead"]
+    for index in range(WEAK_UNITS):
+        near, far = chain[index], chain[index + 1]
+        left, right = (near, far) if index % 2 == 0 else (far, near)
+        row.append(unit("p", WEAK_UNIT, right, "VSS", left)._replace(y=index * STACK_PITCH))
     for bit in reversed(range(TRIM_BITS)):
         row += [
             Mos("p", 0.5, 2.0, 1, f"u{bit}", f"n{bit}", "VIN"),
