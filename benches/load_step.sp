@@ -10,14 +10,33 @@ rsupply supply vin 1
 xdut vin 0 vout vref trim3 trim2 trim1 trim0 murlo
 cload vout 0 {cload}
 
-* edges at 10 (0.1 to 10 mA), 30 (10 to 0), 50 (0 to 10) and 70 us (10 to 0.1 mA)
+* edges at 10 (0.1 to 10 mA), 30 (10 to 0), 50 (0 to 10), 70 (10 to 0.1) and 90 us (0.1 to 1 mA)
 xload vout load_set load
-vload load_set 0 pwl(0 100u 10u 100u 11u 10m 30u 10m 31u 0 50u 0 51u 10m 70u 10m 71u 100u 90u 100u)
+vload load_set 0 pwl(0 100u 10u 100u 11u 10m 30u 10m 31u 0 50u 0 51u 10m 70u 10m 71u 100u 90u 100u 91u 1m 110u 1m)
+
+* The same regulator without the sink, on the same load, for sink_speedup.
+* Its wire loads copy those of murlo_loops, with GATE and SENSE joined as in murlo.
+.subckt murlo_no_sink VIN VSS VOUT VREF TRIM3 TRIM2 TRIM1 TRIM0
+xcore VIN VSS VREF VOUT GATE VOUT TRIM3 TRIM2 TRIM1 TRIM0 NB murlo_core
+xpass VIN GATE VOUT murlo_pass
+cwire_gate GATE VSS 60f
+cwire_gate_pass GATE VSS 40f
+cwire_vout VOUT VSS 150f
+cwire_cc VOUT VSS 30f
+cwire_sense VOUT VSS 40f
+.ends murlo_no_sink
+
+rsupply_bare supply vin_bare 1
+rreference_bare reference vref_bare 10k noisy=0
+xbare vin_bare 0 vout_bare vref_bare trim3 trim2 trim1 trim0 murlo_no_sink
+cload_bare vout_bare 0 {cload}
+xload_bare vout_bare load_set load
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-tran 2n 90u 0 5n
+save v(vout) v(vout_bare) @n.xdut.xloops.xsink.xmsink.nsg13_hv_nmos[ids]
+tran 2n 110u 0 5n
 let settled_ok = 1
 
 * each edge is judged in the 20 us after it, against the 2 us before it and the last 2 us
@@ -65,6 +84,49 @@ foreach edge 10 30 50 70
   set settle_$edge = $&settle
 end
 
+* the regulator without the sink, on the 10 to 0 mA edge
+let before = -1
+let final = -1
+let highest = -1
+meas tran before avg v(vout_bare) from=28u to=30u
+meas tran final avg v(vout_bare) from=48u to=50u
+meas tran highest max v(vout_bare) from=30u to=50u
+if before < 0 | final < 0 | highest < 0
+  echo "load_step: a measure of the regulator without the sink failed"
+  let settled_ok = 0
+end
+let band = 0.01 * final
+let deviation = abs(v(vout_bare) - final)
+let left_band = -1
+meas tran left_band when deviation=$&band cross=last from=30u to=50u
+let settle_bare = (left_band - 30e-6) * 1e6
+let rise_bare = 1000 * (highest - before)
+if final < before
+  let rise_bare = 1000 * (highest - final)
+end
+
+* sink current at the settled end of each level, 0.1, 10, 0 and 1 mA, and its peak
+let sink = abs(@n.xdut.xloops.xsink.xmsink.nsg13_hv_nmos[ids])
+let sink_rest = 0
+foreach level_end 10 30 50 90 110
+  let t_end = $level_end * 1e-6
+  let t_start = t_end - 2e-6
+  let rest = -1
+  meas tran rest max sink from=$&t_start to=$&t_end
+  if rest < 0
+    echo "load_step: no sink current before $level_end us"
+    let settled_ok = 0
+  end
+  if rest > sink_rest
+    let sink_rest = rest
+  end
+end
+let sink_peak = -1
+meas tran sink_peak max sink from=10u to=110u
+if left_band < 0 | sink_peak < 0
+  let settled_ok = 0
+end
+
 if settled_ok > 0
   echo "undershoot_mv = $drop_10"
   echo "settle_rise_us = $settle_10"
@@ -74,6 +136,18 @@ if settled_ok > 0
   echo "settle_fall_zero_us = $settle_30"
   echo "undershoot_zero_mv = $drop_50"
   echo "settle_rise_zero_us = $settle_50"
+  let sink_rest_ua = sink_rest * 1e6
+  let sink_peak_ma = sink_peak * 1e3
+  echo "sink_rest_ua = $&sink_rest_ua"
+  echo "sink_peak_ma = $&sink_peak_ma"
+  echo "overshoot_no_sink_mv = $&rise_bare"
+  echo "settle_fall_zero_no_sink_us = $&settle_bare"
+
+  * only the 50 pF case counts, so the ratio is printed only with a load capacitor
+  if @cload[capacitance] > 10e-12 & $settle_30 > 0
+    let sink_speedup = settle_bare / $settle_30
+    echo "sink_speedup = $&sink_speedup"
+  end
 end
 .endc
 .end

@@ -14,8 +14,8 @@ matters most. Every device is an sg13_hv MOS, an rppd resistor or a cap_cmim cap
   │+start-up│  VREF─►│ cascode, Cc into│   │        ├──────────── VOUT
   └─────────┘   FB ─►│ the NMOS cascode│◄──┼── CC ──┤
                      └─────────────────┘   │   ┌────┴─────┐
- TRIM[3:0]─►┌─────────────────────────┐    └──►│   sink   │  kicked on by a
-            │ rppd string, 16 taps,   ├─► FB   │ + bleed  │  rising VOUT
+ TRIM[3:0]─►┌─────────────────────────┐    └──►│   sink   │  on while the pass
+            │ rppd string, 16 taps,   ├─► FB   │          │  has surplus current
             │ binary tree, C_FF       │◄─ SENSE└──────────┘
             └─────────────────────────┘
      core = bias + error amplifier + Cc + divider
@@ -24,13 +24,17 @@ matters most. Every device is an sg13_hv MOS, an rppd resistor or a cap_cmim cap
 The amplifier drives GATE from a 1:4 PMOS mirror referred to VIN, so GATE follows VIN at low
 frequency and the pass device sees little supply ripple. Its single compensation capacitor Cc
 runs from VOUT into the source of the output-side NMOS cascode (cascode compensation), which
-splits the GATE and VOUT poles without a right-half-plane zero. The divider takes one of 16
-taps of a 216-unit rppd string to FB through a tree of NMOS switches, and C_FF from SENSE to FB
-keeps the feedback a 0.5 divider at the loop's frequencies whatever the switches' resistance.
-The sink bleeds about 4.7 uA at rest (tt, schematic) and is kicked on through a capacitor when VOUT jumps up on a load
-release, though as built it peaks at only tens of microamperes and the loop carries the
-overshoot. The circuit is described block by block in `circuits/`, and the design choices and the
-failures met on the way are in `doc/design_notes.md` and `doc/design_review.rst`.
+splits the GATE and VOUT poles without a right-half-plane zero. The divider takes one of 16 taps
+of a 216-unit rppd string to FB through a tree of NMOS switches, and C_FF from SENSE to FB keeps
+the feedback a 0.5 divider at the loop's frequencies whatever the switches' resistance. The sink
+turns on when VOUT rises faster than about 0.07 V/us, through a 2 pF capacitor into a current
+comparator, but only while a 1/2000 replica of the pass says the pass carries less than about
+1.5 mA; a trip also arms a timer that keeps a small hold current on for a few microseconds while
+the amplifier shuts the pass. At rest its output device carries at most 0.4 nA at any corner
+(the load_step bench at all five corners), and its detector draws 0.46 uA (tt, an operating
+point at 0 and 10 mA), both on the schematic. The circuit is described block by block in
+`circuits/`, and the design choices and the failures met on the way are in `doc/design_notes.md`
+and `doc/design_review.rst`.
 
 ## Results
 

@@ -87,6 +87,69 @@ and the overshoot rows pass on that alone (133 mV worst). The detector rests in 
 inversion, so a 100 mV kick raises its current only about tenfold. A sink that takes
 milliamperes needs a gain stage in the detector; it is not built yet.
 
+## The sink's qualifier
+
+The first rate-detected sink put a 1/2000 replica of the pass in parallel with the comparator's
+load, so that a pass carrying milliamperes held the trip node up. That block is linear in the
+pass current, and it held the trip off until the pass was below about 0.4 mA, 40 ns before the
+peak of the 10 to 0 mA release. The 2.5 uA drive then lifted the sink gate to 0.5 V, and the sink
+took 24 uA; overshoot_zero_mv stayed at 328 mV (fast_hot_1v8, 1.8 V, 0 pF, a scratch run of the
+load_step deck, schematic). The replica now runs only while the comparator trips, and its current
+mirrored 20 times steals the 15 uA drive, so the sink is cut off above about 1.5 mA in the pass
+and fully on below 0.5 mA.
+
+## The sink chattered
+
+With only the sink's own gate on the drive node, the drive fell within nanoseconds of the end of
+a trip. The pass still carried surplus, VOUT rose again and the comparator tripped again, and at
+50 pF VOUT bounced between 1.27 and 1.33 V for 0.3 us (same scratch runs). A 0.9 pF capacitor on
+the sink gate now spreads the release over about a microsecond, long enough for the loop to shut
+the pass.
+
+## The sink's hold
+
+The release at 50 pF needs the sink after the peak, while the amplifier shuts the pass. A level
+detector on the pass replica cannot tell that phase from rest at no load: in the descent the pass
+carries 5 to 20 uA, and at rest it carries the divider's 15 uA. We tried three holds on a replica
+of the pass, with these results (fast_hot_1v8, 1.8 V, scratch runs of the load_step deck,
+schematic):
+
+| Hold | What happened | settle_fall_zero_us |
+|---|---|---|
+| replica with its source on the latch node | the source sagged, so the latch reset only near 1 mA, and it held 85 uA for good | no end |
+| latch set by a trip, reset when the pass passes 50 uA | the latch and the loop ran a relaxation cycle, VOUT rippled by 30 mV | 4.6 (50 pF) |
+| timer, hold current stolen by the replica | 23 uA left at balance; its end in 0.5 us lifted VOUT by 16 mV | 4.5 (0 pF) |
+
+The hold is now a timer armed by every trip, which feeds 0.4 uA into the sink gate and is not
+stolen, and the gate capacitor spreads its end. A trip on the recovery after a rising load arms
+the timer too, but the hold is then a 60 uA load beside 10 mA.
+
+The first timer used half a bias unit. At slow_cold and 3.3 V the timer and the gate's release
+took more than 18 us, and the sink still carried 10 uA at the settled end of the 0 and 0.1 mA
+levels (load_step at all five corners, schematic). The timer now charges from a whole unit and
+the gate empties through 0.1 uA, and the same case reads under 1 nA.
+
+## The sink does not speed up the release enough
+
+The sink_speedup row asks the 10 to 0 mA release at 50 pF to settle 1.5 times faster with the
+sink than without it. It reads 0.98 to 1.47 (load_step at all five corners, schematic):
+
+| Corner | 1.8 V, with / without the sink | 3.3 V, with / without the sink |
+|---|---|---|
+| tt | 1.62 / 2.39 us, 1.47 | 1.80 / 2.33 us, 1.29 |
+| slow_cold | 1.83 / 2.31 us, 1.26 | 2.06 / 2.26 us, 1.10 |
+| fast_hot | 1.47 / 2.14 us, 1.46 | 1.85 / 1.81 us, 0.98 |
+| slow_cold_bcs | 1.43 / 2.05 us, 1.44 | 1.73 / 2.02 us, 1.17 |
+| fast_hot_1v8 | 1.88 / 2.08 us, 1.11 | 2.05 / 2.07 us, 1.01 |
+
+The sink holds VOUT near the level where it tripped, about 100 mV up, while the amplifier slews
+GATE to shut the pass. After that VOUT can fall only as fast as the amplifier lets it: a falling
+VOUT pulls the output cascode's source down through Cc, and GATE follows and opens the pass, so
+the pass supplies most of what the sink takes. A sink that tripped earlier (a quarter of the
+detector current, which held VOUT 50 mV up) left the amplifier a smaller error, it shut the pass
+more slowly, and the release settled in 2.4 us at fast_hot_1v8 (scratch run, schematic). The row
+stays open in the pending list.
+
 ## Noise
 
 The stretch row reads 140 uVrms at tt, against 80. It was 85 uVrms before the tail was halved.
