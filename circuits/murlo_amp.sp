@@ -10,11 +10,13 @@ xm2 fold_o VREF tail tail sg13_hv_pmos w=600u l=0.5u ng=60 as=180p ad=180p ps=12
 * 1 uA halves gm1, so the outer loop crosses near 1.2 to 1.9 MHz, under the output pole at no load
 xtail tail PB VIN VIN sg13_hv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=17.2u pd=17.2u
 
-* fold sinks, 1 um NB fingers (5 uA and 18.5 uA), each side 0.5 uA of the pair plus 4.5 or 18
-* Both sinks use the same finger, because 1 and 2 um fingers differ by about 10% in current
-* and that ratio error alone left the pair fully switched.
-xsink_m fold_m NB VSS VSS sg13_hv_nmos w=10u l=2u ng=10 as=3p ad=3p ps=26u pd=26u
-xsink_o fold_o NB VSS VSS sg13_hv_nmos w=37u l=2u ng=37 as=11.1p ad=11.1p ps=96.2u pd=96.2u
+* fold sinks, 5 uA and 18.5 uA at tt: each side 0.5 uA of the pair plus 4.5 or 18
+* The ratio 40/10.8 = 3.7 sets the pair's balance, so both sinks use fingers of about 10 um:
+* 1 and 2 um fingers differ by about 10% in current, which once left the pair fully switched.
+* Fingers this wide keep the extracted core to five devices here. With 47 fingers of 1 um in
+* parallel, ngspice's operating point failed gmin stepping at every corner.
+xsink_m fold_m NB VSS VSS sg13_hv_nmos w=10.8u l=2u ng=1 as=3.24p ad=3.24p ps=22.2u pd=22.2u
+xsink_o fold_o NB VSS VSS sg13_hv_nmos w=40u l=2u ng=4 as=12p ad=12p ps=88.4u pd=88.4u
 
 * cascodes, weak inversion at equal density
 * 240 um by 0.5 um gives gm of 0.4 mS at 18 uA with a small source node, so the Cc path

@@ -20,9 +20,9 @@ PB_UNIT = (8.0, 2.0)         # PMOS unit of the PB mirror and the top mirror
 NB_UNIT = (2.0, 2.0)         # NMOS unit of the NB mirror
 TAIL_UNITS = 1
 TOP_MIRROR_UNITS = 4         # xtop_o against the one unit of xtop_m
-SINK_UNIT = (1.0, 2.0)       # one finger of the fold sinks
-SINK_M_UNITS = 10
-SINK_O_UNITS = 37
+SINK_O_FINGER = (10.0, 2.0)  # the output fold sink, four of them
+SINK_O_FINGERS = 4
+SINK_M_FINGER = (10.8, 2.0)  # the mirror-side fold sink, one finger in the middle
 BIAS_MIRROR_UNITS = 4        # xm2 against the one unit of xm1
 WEAK_UNIT = (0.5, 50.0)      # one of the start-up's weak pull-up PMOS
 WEAK_UNITS = 4
@@ -505,18 +505,16 @@ def draw_capacitors(x):
 
 # rows of the core
 
-def spread(count, total):
-    """Indices of count units spread evenly through total."""
-    return {int((index + 0.5) * total / count) for index in range(count)}
-
-
 def sink_row():
-    """Fold sinks with the fold_m units spread through them, dummies at the ends, the NB 1:4 pair, the detector."""
-    sinks = SINK_M_UNITS + SINK_O_UNITS
-    spread_m = spread(SINK_M_UNITS, sinks)
-    dummy = unit("n", SINK_UNIT, "VSS", "VSS", "VSS")
-    row = [dummy] + [unit("n", SINK_UNIT, "fold_m" if index in spread_m else "fold_o", "NB", "VSS")
-                     for index in range(sinks)] + [dummy]
+    """Fold sinks as o o m o o between dummies, the NB 1:4 pair, the detector.
+
+    Wide single fingers, because ngspice's operating point did not converge with 47 fingers of
+    1 um in parallel on the fold nodes of the extracted core.
+    """
+    dummy = unit("n", SINK_O_FINGER, "VSS", "VSS", "VSS")
+    outputs = [unit("n", SINK_O_FINGER, "fold_o", "NB", "VSS")] * SINK_O_FINGERS
+    half_o = SINK_O_FINGERS // 2
+    row = [dummy] + outputs[:half_o] + [unit("n", SINK_M_FINGER, "fold_m", "NB", "VSS")] + outputs[half_o:] + [dummy]
     half = unit("n", NB_UNIT, "bias_n2", "NB", "nr", fingers=BIAS_MIRROR_UNITS // 2)
     return row + [half, unit("n", NB_UNIT, "NB", "NB", "VSS"), half, unit("n", NB_UNIT, "dead", "NB", "VSS")]
 
