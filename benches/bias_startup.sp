@@ -21,7 +21,7 @@ op
 let regulating = v(vout)
 set regulating = $&regulating
 
-tran 50n 1.08m 0 200n
+tran 50n 1.08m 0 1u
 let final = v(vout)[length(v(vout)) - 1]
 let regulating = $regulating
 let band = 0.01 * final

@@ -5,14 +5,17 @@
 .include $ROOT/circuits/murlo.sp
 .param bit3=1 bit2=0 bit1=0 bit0=0
 
-vsupply supply 0 {vdd}
+* VIN ramps up in the run itself, so the transient starts from the trivial state at 0 V. An
+* operating point at full VIN, with the sink and the copy without it, failed now and then on the
+* extracted core at the run's tighter reltol. The first edge comes 30 us after the ramp's start.
+vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply supply vin 1
 xdut vin 0 vout vref trim3 trim2 trim1 trim0 murlo
 cload vout 0 {cload}
 
-* edges at 10 (0.1 to 10 mA), 30 (10 to 0), 50 (0 to 10), 70 (10 to 0.1) and 90 us (0.1 to 1 mA)
+* edges at 40 (0.1 to 10 mA), 60 (10 to 0), 80 (0 to 10), 100 (10 to 0.1) and 120 us (0.1 to 1 mA)
 xload vout load_set load
-vload load_set 0 pwl(0 100u 10u 100u 11u 10m 30u 10m 31u 0 50u 0 51u 10m 70u 10m 71u 100u 90u 100u 91u 1m 110u 1m)
+vload load_set 0 pwl(0 100u 40u 100u 41u 10m 60u 10m 61u 0 80u 0 81u 10m 100u 10m 101u 100u 120u 100u 121u 1m 140u 1m)
 
 * The same regulator without the sink, on the same load, for sink_speedup.
 * Its wire loads copy those of murlo_loops, with GATE and SENSE joined as in murlo.
@@ -36,12 +39,13 @@ xload_bare vout_bare load_set load
 set num_threads=1
 option method=gear reltol=1e-4
 save v(vout) v(vout_bare) @n.xdut.xloops.xsink.xmsink.nsg13_hv_nmos[ids]
-tran 2n 110u 0 5n
+tran 2n 140u 0 20n
 let settled_ok = 1
 
 * each edge is judged in the 20 us after it, against the 2 us before it and the last 2 us
+* Edges are named by their time less the 30 us of power-up.
 foreach edge 10 30 50 70
-  let t_edge = $edge * 1e-6
+  let t_edge = ($edge + 30) * 1e-6
   let t_before = t_edge - 2e-6
   let t_end = t_edge + 20e-6
   let t_final = t_end - 2e-6
@@ -88,9 +92,9 @@ end
 let before = -1
 let final = -1
 let highest = -1
-meas tran before avg v(vout_bare) from=28u to=30u
-meas tran final avg v(vout_bare) from=48u to=50u
-meas tran highest max v(vout_bare) from=30u to=50u
+meas tran before avg v(vout_bare) from=58u to=60u
+meas tran final avg v(vout_bare) from=78u to=80u
+meas tran highest max v(vout_bare) from=60u to=80u
 if before < 0 | final < 0 | highest < 0
   echo "load_step: a measure of the regulator without the sink failed"
   let settled_ok = 0
@@ -98,8 +102,8 @@ end
 let band = 0.01 * final
 let deviation = abs(v(vout_bare) - final)
 let left_band = -1
-meas tran left_band when deviation=$&band cross=last from=30u to=50u
-let settle_bare = (left_band - 30e-6) * 1e6
+meas tran left_band when deviation=$&band cross=last from=60u to=80u
+let settle_bare = (left_band - 60e-6) * 1e6
 let rise_bare = 1000 * (highest - before)
 if final < before
   let rise_bare = 1000 * (highest - final)
@@ -108,7 +112,7 @@ end
 * sink current at the settled end of each level, 0.1, 10, 0 and 1 mA, and its peak
 let sink = abs(@n.xdut.xloops.xsink.xmsink.nsg13_hv_nmos[ids])
 let sink_rest = 0
-foreach level_end 10 30 50 90 110
+foreach level_end 40 60 80 120 140
   let t_end = $level_end * 1e-6
   let t_start = t_end - 2e-6
   let rest = -1
@@ -122,7 +126,7 @@ foreach level_end 10 30 50 90 110
   end
 end
 let sink_peak = -1
-meas tran sink_peak max sink from=10u to=110u
+meas tran sink_peak max sink from=40u to=140u
 if left_band < 0 | sink_peak < 0
   let settled_ok = 0
 end

@@ -13,9 +13,7 @@ set num_threads=1
 op
 let error_mv = 1000 * abs(v(vout) - 1.2)
 let vout = v(vout)
-let iq = -i(vsupply) * 1e6
 echo "error_mv = $&error_mv"
 echo "vout_v = $&vout"
-echo "iin_ua = $&iq"
 .endc
 .end

@@ -23,7 +23,7 @@ let regulating = v(vout)
 set regulating = $&regulating
 
 * The record runs to 80 us so that a part that never starts cannot pass.
-tran 2n 80u 0 10n
+tran 2n 80u 0 20n
 let final = v(vout)[length(v(vout)) - 1]
 let regulating = $regulating
 let band = 0.01 * final

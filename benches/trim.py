@@ -42,15 +42,19 @@ option temp=27
 op
 let trimmed_27 = v(vout)
 echo "trimmed_27_v = $&trimmed_27"
+* The 1 mA sweep comes first: its point at 1.8 V is the trimmed output at the corner
+* temperature, which a separate operating point would solve once more from scratch.
 option temp={temp}
-op
-let trimmed_hot = v(vout)
-echo "trimmed_corner_v = $&trimmed_hot"
-
-foreach load 100u 1m 10m
+set first = 1
+foreach load 1m 100u 10m
   destroy all
   alter vload dc=$load
   dc vsupply 1.8 3.3 0.75
+  if $first = 1
+    let trimmed_hot = v(vout)[0]
+    echo "trimmed_corner_v = $&trimmed_hot"
+    set first = 0
+  end
   let low = vecmin(v(vout))
   let high = vecmax(v(vout))
   echo "trimmed_low_$load = $&low"

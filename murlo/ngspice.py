@@ -20,7 +20,7 @@ def kit_init():
     if not pdk_root:
         raise SimulationError("PDK_ROOT is not set")
     folder = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "optran 1 1 1 100n 60u 0"]
     for name in OSDI:
         if not (folder / name).is_file():
             raise SimulationError(f"missing {folder / name}")

@@ -189,3 +189,55 @@ device (a scratch copy of the amp deck at tt) the tracking is 1.03, so the tail'
 conductance pulls slightly the other way. The bench now prints the measured tracking and the rejection that follows from it,
 beta gain/(1 + gds/gm of the pass - tracking), which is 65.0 dB at tt against 65.6 dB from the
 psrr bench. The budget row itself stays on the plan's equation and stays open.
+
+## Operating point of the extracted core
+
+With the core extracted, ngspice's operating point failed Newton, gmin stepping and source
+stepping at most corners, tt included, and fell back to a transient from power-up (optran):
+about 5,000 iterations and 25 s for each operating point. A run of the trim bench took 2 to 14
+minutes and a loop run 2 to 4. The fallback's node voltages agreed with a converged operating
+point within 40 uV, but its branch currents did not: 154 against 144 uA from VIN at tt and
+0.1 mA (scratch decks copied from a regulation run on the extracted core).
+
+Magic extracts every finger as its own device, and the fold sinks were 47 fingers of 1 um in
+parallel on fold_m and fold_o. With those merged into groups of ten in a copy of the extracted
+netlist, dynamic gmin stepping converged at all five corners in 2 to 4 s; groups of two still
+failed at slow_cold and slow_cold_bcs. Tighter and looser tolerances, pivoting options, KLU,
+nodesets on the top-level nets and a ten times stronger start-up pull-up did not cure it. The
+fold sinks are now single wide fingers, one of 10.8 um and four of 10 um drawn o o m o o.
+Fingers this wide carry about 7% less current per micrometre than the 1 um ones, so the widths
+keep the ratio 3.7 and the currents: the amp bench reads 24.96 uA and a gm_c of 496 uS at tt
+against 24.95 uA and 496 uS before (schematic); at slow_cold gm_c is 589 against 622 uS. On the
+newly extracted core the regulation bench converged 14 of its 15 operating points by gmin
+stepping, and the one left at slow_cold_bcs fell back to optran.
+
+The no_load bench no longer prints the input current of its operating point, since a
+fallback's currents are not to be trusted; the quiescent bench reads the current from a
+transient. A global reltol of 1e-4, added for a current that turned out to be such a fallback's,
+was taken out again.
+
+## Maximum time steps of the long transients
+
+On the extracted core a load_step run took about 10 minutes with a 5 ns maximum step. With
+20 ns every figure of a fast_hot_1v8, 50 pF, 1.8 V run moved by less than 1 mV and 0.01 us,
+except the settling of the copy without the sink, which grazes its 1% band and read 2.38 us
+against 2.08 us (schematic runs of both steps). sink_speedup there is 1.27 against 1.11, missed
+either way. The start-up record (50 ns in place of 10 ns) and the quiescent transient (100 ns
+in place of 20 ns) gave the same figures to the last printed digit in the same comparison
+(slow_cold, 10 mA, 50 pF, and tt). On the extracted core, though, both stopped with "timestep
+too small" at vref during the VIN ramp: the quiescent transient at tt, 1.8 V and fast_hot,
+3.3 V, and the start-up record at slow_cold, 10 mA, 50 pF, 1.8 V, which ran at 20 ns. The
+quiescent bench keeps 20 ns and the start-up record takes 20 ns. bias_startup steps at most
+1 us over its 1.08 ms, and all ten of its runs passed on the extracted core.
+
+The load_step bench now ramps VIN over 10 us in the run itself and puts its first edge at
+40 us. Its operating point at full VIN, with the sink and the copy without it, failed outright
+at fast_hot, 0 pF, 3.3 V on the extracted core (gmin and source stepping, then the transient
+fallback, at the run's reltol of 1e-4), and the same deck at the default reltol needed the
+fallback for 64 s. On the schematic the ramped bench reads within 1 mV and 0.01 us of the old
+one (fast_hot_1v8, 50 pF, 1.8 V), and the sink's rest current at the end of the first level
+is under 1 nA at slow_cold, 3.3 V.
+
+The trim bench took the trimmed output at the corner temperature from an operating point of
+its own, which failed outright once (slow_cold, sample 7, extracted). It now takes it from the
+1.8 V point of the 1 mA sweep at that temperature, which solves the same circuit.
