@@ -5,8 +5,8 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
-# a Python with KLayout's module, for the kit's PCells
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+# the venv's KLayout module draws with the kit's PCells
+KLAYOUT_PYTHON ?= $(PYTHON)
 
 BENCHES := regulation no_load trim dropout quiescent loop psrr load_step startup bias_startup noise amp bias divider
 
@@ -18,7 +18,7 @@ venv: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest
+	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest klayout
 	touch $@
 
 # one bench at one corner: make loop CORNER=slow_cold
@@ -31,7 +31,7 @@ results: venv
 	cat build/results/spec/table.md
 
 # the core's GDS and its PNG
-layout:
+layout: venv
 	$(KLAYOUT_PYTHON) layout/murlo_core.py --png
 
 # runs outside CI at the crossings of the ranges, recorded in doc/crossings.md
@@ -50,8 +50,12 @@ crossings: venv
 pytest: venv
 	$(PYTHON) -m pytest -q
 
-signoff: venv
-	$(RUN) $(SIGNOFF) run $(CONFIG)
+# the drawn core alone (DRC, LVS, extraction), then the regulator with the core extracted
+signoff: venv layout
+	status=0; \
+	$(RUN) $(SIGNOFF) run signoff/murlo_core.toml || status=1; \
+	$(RUN) $(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 test: pytest signoff
 
