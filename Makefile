@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(PYTHON)
 
 BENCHES := regulation no_load trim dropout quiescent loop psrr load_step startup bias_startup noise amp bias divider
 
-.PHONY: all venv test pytest signoff results layout crossings clean $(BENCHES)
+.PHONY: all venv test pytest signoff results schematic layout crossings clean $(BENCHES)
 
 all: test
 
@@ -30,6 +30,13 @@ results: venv
 	$(RUN) $(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --out build/results
 	cat build/results/spec/table.md
 
+# every bench at every corner on the schematic, for the README's schematic column
+CORNERS := tt,slow_cold,fast_hot,slow_cold_bcs,fast_hot_1v8
+schematic: venv
+	$(RUN) $(SIGNOFF) sim $(CONFIG) $(filter-out trim,$(BENCHES)) --schematic --corner $(CORNERS) --out build/schematic
+	$(RUN) $(SIGNOFF) sim $(CONFIG) trim --schematic --samples 30 --corner tt,slow_cold,fast_hot --out build/schematic_trim
+	cat build/schematic/spec/table.md build/schematic_trim/spec/table.md
+
 # the core's GDS and its PNG
 layout: venv
 	$(KLAYOUT_PYTHON) layout/murlo_core.py --png
@@ -46,6 +53,7 @@ crossings: venv
 	$(RUN) $(SIGNOFF) sim $(CROSSINGS) dropout_ramp --corner slow_cold --out build/crossings/dropout_ramp
 	$(RUN) $(SIGNOFF) sim $(CROSSINGS) trim_step -j 4 --corner tt,slow_cold,fast_hot --at vdd=3.3 --out build/crossings/trim_step
 	$(RUN) $(SIGNOFF) sim $(CROSSINGS) loop -j 4 --samples 30 --corner tt,slow_cold_bcs --at vdd=1.8 --at iload=0,100u --at cload=50p --out build/crossings/loop_mismatch
+	$(RUN) $(SIGNOFF) sim $(CROSSINGS) loop_sink_on -j 4 --corner tt,slow_cold_bcs,fast_hot_1v8 --at vdd=1.8 --at iload=0 --at cload=0,50p --out build/crossings/loop_sink_on
 
 pytest: venv
 	$(PYTHON) -m pytest -q

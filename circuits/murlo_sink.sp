@@ -41,9 +41,10 @@ xhold_switch drive arm hold_source VIN sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad
 * sink gate
 * The capacitor slows the release, so the sink's current falls over about a microsecond
 * once the trip ends, and the loop shuts the pass meanwhile. Without it the trip chattered.
+* With 0.9 pF the hold's end lifted VOUT out of its 1% band again at fast_hot, 50 pF.
 xclamp drive drive VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ about 1/200 of the sink, sets its current
 xrelease drive NB VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ 0.1 uA, empties the gate after the hold
-xdrive_capacitor drive VSS cap_cmim w=25u l=25u  $ 0.9 pF
+xdrive_capacitor drive VSS cap_cmim w=36u l=36u  $ 1.8 pF
 
 * sink, 3 mA at 15 uA of drive
 xmsink VOUT drive VSS VSS sg13_hv_nmos w=100u l=0.5u ng=10 as=30p ad=30p ps=206u pd=206u

@@ -241,3 +241,23 @@ is under 1 nA at slow_cold, 3.3 V.
 The trim bench took the trimmed output at the corner temperature from an operating point of
 its own, which failed outright once (slow_cold, sample 7, extracted). It now takes it from the
 1.8 V point of the 1 mA sweep at that temperature, which solves the same circuit.
+
+## The end of the sink's hold
+
+The CI run on the extracted core missed settling_no_load at fast_hot, 50 pF, 1.8 V: 3.16 us
+against 3 us, where the copy without the sink settled in 2.13 us. The waveform (the same run's
+deck with its nodes written out) showed VOUT inside its band at 1.203 V while the hold drew
+60 uA; when the timer ended, the sink's current fell within about 0.8 us, the pass still
+supplied those 60 uA, and VOUT rose 12.4 mV above its final value against a band of 12.1 mV.
+We tried three changes on that case, extracted:
+
+| Change | settle_fall_zero_us | overshoot_zero_mv | sink_speedup |
+|---|---|---|---|
+| none | 3.16 | 166.1 | 0.67 |
+| hold from two units in place of three | 1.55 | 165.1 | 1.37 |
+| hold from one unit | 1.65 | 163.5 | 1.29 |
+| 1.8 pF on the sink gate in place of 0.9 pF | 1.49 | 153.8 | 1.43 |
+
+The larger gate capacitor slows the hold's end so that the loop follows it, and it also damps
+the chatter after the trip. It is now 1.8 pF. On the schematic the two-unit hold gave 2.14 us
+worst over the five corners.
