@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from murlo.figures import require, worst_error_mv  # noqa: E402
-from murlo.ngspice import regulator_deck, run  # noqa: E402
+from murlo.ngspice import SimulationError, regulator_deck, run  # noqa: E402
 from murlo.trim import code_bits, pick_code  # noqa: E402
 
 READING = """
@@ -49,9 +49,9 @@ set first = 1
 foreach load 1m 100u 10m
   destroy all
   alter vload dc=$load
-  dc vsupply 1.8 3.3 0.75
+  dc vsupply {sweep}
   if $first = 1
-    let trimmed_hot = v(vout)[0]
+    let trimmed_hot = v(vout)[{at_1v8}]
     echo "trimmed_corner_v = $&trimmed_hot"
     set first = 0
   end
@@ -70,7 +70,7 @@ option temp={temp}
 foreach load 100u 1m 10m
   destroy all
   alter vload dc=$load
-  dc vsupply 1.8 3.3 0.75
+  dc vsupply {sweep}
   let low = vecmin(v(vout))
   let high = vecmax(v(vout))
   echo "untrimmed_low_$load = $&low"
@@ -81,6 +81,12 @@ end
 """
 
 LOADS = ["100u", "1m", "10m"]
+
+# The same three supplies, swept up and then down. Each sweep starts with an operating point
+# of its own, and on the extracted core ngspice now and then finds none (Newton, gmin and
+# source stepping and its transient fallback all failing) at one of them. A sweep that starts
+# at 3.3 V begins from another point of the same circuit.
+SWEEPS = [("1.8 3.3 0.75", 0), ("3.3 1.8 -0.75", 2)]
 
 
 def main():
@@ -94,7 +100,16 @@ def main():
     code = pick_code(reading)
 
     bits = dict(zip(["b3", "b2", "b1", "b0"], code_bits(code)))
-    figures, _ = run(netlist + CHECK.format(temp=temp, **bits), folder, "check")
+    for attempt, (sweep, at_1v8) in enumerate(SWEEPS):
+        name = "check" if attempt == 0 else "check_down"
+        try:
+            figures, _ = run(netlist + CHECK.format(temp=temp, sweep=sweep, at_1v8=at_1v8, **bits), folder, name)
+            break
+        except SimulationError as error:
+            if attempt == len(SWEEPS) - 1:
+                raise
+            print(f"trim: {error}; the check runs again with its supply sweeps from 3.3 V down",
+                  file=sys.stderr)
     repeat, trimmed_27, trimmed_corner = require(figures, ["repeat_v", "trimmed_27_v", "trimmed_corner_v"])
     if abs(repeat - reading) > 1e-6:
         print(f"trim: the check run reads {repeat:.6f} V where the trim run read {reading:.6f} V, "

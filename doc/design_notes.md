@@ -261,3 +261,19 @@ We tried three changes on that case, extracted:
 The larger gate capacitor slows the hold's end so that the loop follows it, and it also damps
 the chatter after the trip. It is now 1.8 pF. On the schematic the two-unit hold gave 2.14 us
 worst over the five corners.
+
+## Operating points that still fail
+
+Wide fold sinks made most operating points converge, not all. In the CI run of 2026-12-25 two
+of the 90 trim samples (slow_cold, samples 12 and 22) stopped in the check deck, where the first
+point of a supply sweep at -40 C found no operating point: gmin and source stepping failed,
+and so did the transient fallback. The trim bench now runs such a check again with its sweeps
+from 3.3 V down to 1.8 V, the same points from the other end, and says so on its error output.
+The loop at VIN = 1.5 V, slow_cold, 10 mA also found no operating point at 0 pF (a run outside
+CI), while the same case at 50 pF did, though the capacitor plays no part at DC.
+
+On the schematic, `make schematic` of 2026-12-25 lost 5 of the 10 bias_startup runs and 1 of
+the 40 start-up runs to "timestep too small" at vref during the VIN ramp, at steps of 1 us and
+20 ns; on the extracted core the CI run gave all of them. The bench's reference is an ideal
+0.6 V behind 10 kohm with 1 pF, and the node stalls where the pair's channel forms. This is not
+mended yet.
