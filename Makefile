@@ -44,16 +44,16 @@ layout: venv
 # runs outside CI at the crossings of the ranges, recorded in doc/crossings.md
 CROSSINGS := runs/crossings.toml
 crossings: venv
-	$(RUN) $(SIGNOFF) sim $(CROSSINGS) bias amp divider -j 4 --corner fast_hot --at temp=-40 --at vdd=1.8,3.3 --out build/crossings/blocks_ff_cold
-	$(RUN) $(SIGNOFF) sim $(CROSSINGS) bias amp divider -j 4 --corner slow_cold,slow_cold_bcs --at temp=85 --out build/crossings/blocks_ss_hot
-	$(RUN) $(SIGNOFF) sim $(CROSSINGS) bias amp divider -j 4 --corner slow_cold_bcs,fast_hot_1v8 --out build/crossings/blocks_passives
-	$(RUN) $(SIGNOFF) sim $(CROSSINGS) load_step -j 4 --corner fast_hot --at temp=-40 --at vdd=1.8,3.3 --out build/crossings/sink_ff_cold
-	$(RUN) $(SIGNOFF) sim $(CROSSINGS) load_step -j 4 --corner slow_cold,slow_cold_bcs --at temp=85 --out build/crossings/sink_ss_hot
-	$(RUN) $(SIGNOFF) sim $(CROSSINGS) loop -j 4 --corner slow_cold --at vdd=1.5 --at iload=10m --at cload=0,50p --out build/crossings/loop_1v5
-	$(RUN) $(SIGNOFF) sim $(CROSSINGS) dropout_ramp --corner slow_cold --out build/crossings/dropout_ramp
-	$(RUN) $(SIGNOFF) sim $(CROSSINGS) trim_step -j 4 --corner tt,slow_cold,fast_hot --at vdd=3.3 --out build/crossings/trim_step
+	$(RUN) $(SIGNOFF) sim $(CROSSINGS) bias amp divider -j 4 --corner fast_hot --at temp=-40 --at vdd=1.8,3.3 --samples 0 --out build/crossings/blocks_ff_cold
+	$(RUN) $(SIGNOFF) sim $(CROSSINGS) bias amp divider -j 4 --corner slow_cold,slow_cold_bcs --at temp=85 --samples 0 --out build/crossings/blocks_ss_hot
+	$(RUN) $(SIGNOFF) sim $(CROSSINGS) bias amp divider -j 4 --corner slow_cold_bcs,fast_hot_1v8 --samples 0 --out build/crossings/blocks_passives
+	$(RUN) $(SIGNOFF) sim $(CROSSINGS) load_step -j 4 --corner fast_hot --at temp=-40 --at vdd=1.8,3.3 --samples 0 --out build/crossings/sink_ff_cold
+	$(RUN) $(SIGNOFF) sim $(CROSSINGS) load_step -j 4 --corner slow_cold,slow_cold_bcs --at temp=85 --samples 0 --out build/crossings/sink_ss_hot
+	$(RUN) $(SIGNOFF) sim $(CROSSINGS) loop -j 4 --corner slow_cold --at vdd=1.5 --at iload=10m --at cload=0,50p --samples 0 --out build/crossings/loop_1v5
+	$(RUN) $(SIGNOFF) sim $(CROSSINGS) dropout_ramp --corner slow_cold --samples 0 --out build/crossings/dropout_ramp
+	$(RUN) $(SIGNOFF) sim $(CROSSINGS) trim_step -j 4 --corner tt,slow_cold,fast_hot --at vdd=3.3 --samples 0 --out build/crossings/trim_step
 	$(RUN) $(SIGNOFF) sim $(CROSSINGS) loop -j 4 --samples 30 --corner tt,slow_cold_bcs --at vdd=1.8 --at iload=0,100u --at cload=50p --out build/crossings/loop_mismatch
-	$(RUN) $(SIGNOFF) sim $(CROSSINGS) loop_sink_on -j 4 --corner tt,slow_cold_bcs,fast_hot_1v8 --at vdd=1.8 --at iload=0 --at cload=0,50p --out build/crossings/loop_sink_on
+	$(RUN) $(SIGNOFF) sim $(CROSSINGS) loop_sink_on -j 4 --corner tt,slow_cold_bcs,fast_hot_1v8 --at vdd=1.8 --at iload=0 --at cload=0,50p --samples 0 --out build/crossings/loop_sink_on
 
 pytest: venv
 	$(PYTHON) -m pytest -q

@@ -2,10 +2,13 @@ Design review
 =============
 
 The plan of murlo was reviewed before any design work by reading only, and the plan was then
-fixed. A second reading of the plan added cases S1 and S2. The table keeps each finding with
-its failing case, its severity, the fix, and the test or run that covers it. Figures named here
-come from the CI sign-off run of 2026-12-24 on the schematic unless marked otherwise, and "not
-yet run" means what it says.
+fixed. A second reading of the plan added cases S1 and S2, and a second round of the review
+added R9 to R13. The table keeps each finding with its failing case, its severity, the fix, and
+the test or run that covers it. Figures in R1 to R8, S1 and S2 come from the CI sign-off run of
+2026-12-24 on the schematic unless marked otherwise. Figures in R9 to R13 come from the CI
+sign-off run of 2026-12-25 with the core extracted from its layout (pass and sink schematic),
+unless marked otherwise. The runs outside CI are listed with their commands in
+``doc/crossings.md``.
 
 .. list-table::
    :header-rows: 1
@@ -98,4 +101,52 @@ yet run" means what it says.
      - tail halved to 2 uA (outer loop 1.4 to 1.7 MHz), Cc 2.8 pF and the sink's bleed
        doubled (4.7 uA at tt). The margin went from 24 deg to 45.7 deg at tt.
      - own rows phase_margin_no_load and the 10 to 0 mA and 0 to 10 mA steps of the load_step
-       bench at every corner: 45.7 deg worst (tt, 50 pF, 1.8 V).
+       bench at every corner: 45.7 deg worst (tt, 50 pF, 1.8 V). Since R9 the circuit is
+       different and the worst is 56.9 deg, extracted (CI run of 2026-12-25).
+   * - R9
+     - slow_cold_bcs, 0 mA, 50 pF, 1.8 V: without the sink's 4.7 uA bleed the pass carries
+       only the divider's 5.5 uA and the no-load margin falls from 40.5 to 23.5 deg.
+     - breaks phase_margin_no_load
+     - bleed removed; an explicit minimum load of 15 uA in an 80 kohm divider (units 3 um
+       wide), the tail at one 1 uA unit with the fold sinks rebalanced (5 and 18.5 uA), and
+       the sink of R11 for the release that the slower loop leaves.
+     - own rows phase_margin_no_load at five corners and phase_margin_fast_cold (ff, -40 C):
+       56.9 deg and 57.3 deg worst, extracted. The margin on 30 mismatch samples is a run
+       outside CI.
+   * - R10
+     - fast_hot_1v8 and slow_cold, 10 to 0 mA, 50 pF: after the peak the pass is off, and only
+       the divider and the bleed pull VOUT down; settling reaches 2.9 to 3.2 us.
+     - breaks settling_no_load
+     - the 15 uA minimum load of R9, and a sink whose trip arms a timer that keeps a hold
+       current on its gate for 2 to 8 us while the amplifier shuts the pass.
+     - own rows settling_no_load and overshoot_no_load at five corners, 0 and 50 pF: 2.15 us
+       and 154 mV worst, extracted.
+   * - R11
+     - 0 to 10 mA at fast_hot_1v8, 0 pF, and the start-up ramp: a rate detector with the gain
+       to reach 1 mA also fires on the recovery after a rising step and on start-up.
+     - breaks the sink budget, risks undershoot_from_no_load
+     - the rate detector (2 pF into a diode against two units) qualified by a 1/2000 replica
+       of the pass that steals the drive above about 1.5 mA, so it stays off on a recovery and
+       on start-up, with a timed hold.
+     - own rows sink_rest_current (0.35 nA worst, extracted) and sink_speedup, which is
+       missed (1.02 to 1.43 against 1.5, extracted) and stands in the pending list with
+       its cause; undershoot_from_no_load: 199.0 mV worst (fast_hot, 50 pF, 1.8 V),
+       extracted. The loop with the sink held at its peak is a run outside CI.
+   * - R12
+     - worst of 30 samples, 10 mA, trimmed at 1 mA: a load-tracking tail scales the fold and
+       mirror offset with load, and the trimmed error exceeds 18 mV.
+     - breaks vout_trimmed
+     - the amplifier's bias stays fixed: one PB unit of tail at every load.
+     - vout_trimmed on 30 samples at tt, slow_cold and fast_hot: 13.2 mV worst, extracted,
+       on 88 of the 90 samples; two gave no operating point in that run.
+   * - R13
+     - every corner, 10 mA: the own row amp_rejection computed beta gm1 R_dn, while the
+       current that VIN drives into GATE is supplied through the 1:4 mirror as 2.5 gm1.
+     - holds amp_rejection pending
+     - the amp bench prints beta 2.5 gm1 R_dn, and beside it the measured tracking of GATE
+       and the rejection that follows from it.
+     - amp_rejection: 45.4 to 49.7 dB against 56 (amp bench at five corners, schematic),
+       missed and pending. The rejection from the measured tracking reads 64.0 dB at tt
+       (amp bench, schematic) against 67.5 dB from the psrr bench (tt, 10 mA, 0 and 50 pF,
+       extracted); the budget's own equation stays under the measurement, for the reason in
+       the design notes.

@@ -22,60 +22,91 @@ matters most. Every device is an sg13_hv MOS, an rppd resistor or a cap_cmim cap
 ```
 
 The amplifier drives GATE from a 1:4 PMOS mirror referred to VIN, so GATE follows VIN at low
-frequency and the pass device sees little supply ripple. Its single compensation capacitor Cc
-runs from VOUT into the source of the output-side NMOS cascode (cascode compensation), which
-splits the GATE and VOUT poles without a right-half-plane zero. The divider takes one of 16 taps
-of a 216-unit rppd string to FB through a tree of NMOS switches, and C_FF from SENSE to FB keeps
-the feedback a 0.5 divider at the loop's frequencies whatever the switches' resistance. The sink
-turns on when VOUT rises faster than about 0.07 V/us, through a 2 pF capacitor into a current
-comparator, but only while a 1/2000 replica of the pass says the pass carries less than about
-1.5 mA; a trip also arms a timer that keeps a small hold current on for a few microseconds while
-the amplifier shuts the pass. At rest its output device carries at most 0.4 nA at any corner
-(the load_step bench at all five corners), and its detector draws 0.46 uA (tt, an operating
-point at 0 and 10 mA), both on the schematic. The circuit is described block by block in
-`circuits/`, and the design choices and the failures met on the way are in `doc/design_notes.md`
-and `doc/design_review.rst`.
+frequency and the pass device sees little supply ripple. Its input pair runs on a fixed 1 uA
+tail, and its single compensation capacitor Cc (2.8 pF) runs from VOUT into the source of the
+output-side NMOS cascode, which splits the GATE and VOUT poles without a right-half-plane zero.
+The divider is a 216-unit rppd string of 80 kohm, so it is also the minimum load: the pass
+carries 15 uA at 0 mA, which holds the loop's margin at no load. It takes one of 16 taps to FB
+through a tree of NMOS switches, and C_FF from SENSE to FB keeps the feedback a 0.5 divider at
+the loop's frequencies whatever the switches' resistance. The bias is a cascoded beta
+multiplier whose start-up has no zero-current state at DC: a weak always-on pull-up lifts a
+node that turns the start-up on until the bias runs. The sink turns on when VOUT rises faster
+than about 0.07 V/us, through a 2 pF capacitor into a current comparator, but only while a
+1/2000 replica of the pass says the pass carries less than about 1.5 mA; a trip also arms a
+timer that keeps a small hold current on for a few microseconds while the amplifier shuts the
+pass. The circuit is described block by block in `circuits/`, and the design choices and the
+failures met on the way are in `doc/design_notes.md` and `doc/design_review.rst`.
+
+## Layout of the core
+
+![murlo_core](doc/murlo_core.png)
+
+The core (bias, amplifier with Cc, divider with C_FF, the tree and the trim buffers) is drawn by
+`layout/murlo_core.py` in KLayout from the kit's SG13_dev PCells: `make layout` writes
+`build/gds/murlo_core.gds` and the PNG above. It is 261.7 by 172.3 um as the script draws it. The capacitors stand in a
+column on the left, beside a spine of vertical Metal3 trunks; the devices sit in rows over
+their VIN or VSS rails: the divider's serpentine of nine rows with a dummy at each row end and
+the bias resistor beside it, the tree switches over their taps, the fold sinks drawn o o m o o
+between dummies, the cascodes, the input pair as a common centroid in two rows (ABBA over
+BAAB) with a dummy finger at each end, and the PMOS mirrors. The pass device and the sink are
+not drawn; they stay schematic with their wire loads.
+
+`signoff/murlo_core.toml` holds the core alone: the kit's DRC, LVS against the four schematic
+files and extraction, with one short row (the current from VIN after a ramp, SENSE held at
+1.2 V). `signoff/murlo.toml` lists the core as a drawn cell, so every bench of the regulator
+simulates the extracted core inside the schematic top level.
 
 ## Results
 
-Schematic figures from the CI sign-off run of 2026-12-24 (`.ci/run`, which runs `signoff run
-signoff/murlo.toml`). The tt column is the typical corner (27 C, VIN 1.8 V unless the row sets
-it); the next column is the worst over tt, slow_cold (ss, -40 C) and fast_hot (ff, 85 C,
-3.3 V), with the corner where it falls. Each figure is the worst over the row's load, supply,
-capacitance and mismatch cases. Nothing here is from an extracted layout yet.
+Both columns hold the worst figure over the five corners (tt; slow_cold, ss at -40 C; fast_hot,
+ff at 85 C and 3.3 V; slow_cold_bcs; fast_hot_1v8) and over the row's load, supply,
+capacitance and mismatch cases, with the corner where it falls. The extracted column comes from
+the CI sign-off run of 2026-12-25 (`.ci/run`, which runs `signoff run signoff/murlo.toml` with
+the core extracted from its layout, pass and sink schematic). The schematic column comes from
+`make schematic` on the same day, which runs the same benches with every cell schematic (trim on
+30 samples at its three corners). The block benches (amp, bias, divider) always simulate their
+block's schematic.
 
-| Row | Limit | tt, schematic | Worst corner, schematic | Status |
+| Row | Limit | Schematic, worst | Extracted core, worst | Status |
 |---|---|---|---|---|
-| regulation_tt: untrimmed error at code 1000 | at most 72 mV | 10.3 mV | (tt only) | met |
-| regulation | at most 72 mV | 10.3 mV | 11.5 mV, fast_hot | met |
-| vout_trimmed: error after trim, 30 samples a corner | at most 18 mV | 7.0 mV | 8.8 mV, fast_hot | met |
-| vout_untrimmed: before trim, same samples | reported | 38.3 mV | 39.4 mV, fast_hot | reported |
-| dropout at 10 mA | at most 300 mV | (slow_cold only) | 123 mV, slow_cold | met |
-| quiescent_current, codes 0000 and 1111 | at most 60 uA | 40.5 uA | (tt only) | met |
-| phase_margin, 0.1 to 10 mA, 0 and 50 pF | at least 45 deg | 50.8 deg | 47.4 deg, slow_cold | met |
-| psrr_1k at 10 mA | at least 46 dB | 67.6 dB | 66.4 dB, fast_hot | met |
-| psrr_100k at 10 mA | at least 20 dB | 44.3 dB | 44.2 dB, slow_cold | met |
-| undershoot, 0.1 to 10 mA in 1 us | at most 200 mV | 88.9 mV | 105 mV, fast_hot | met |
-| overshoot, 10 to 0.1 mA in 1 us | at most 200 mV | 125 mV | 133 mV, fast_hot | met |
-| settling_rise | at most 3 us | 1.06 us | 1.06 us, slow_cold | met |
-| settling_fall | at most 3 us | 1.21 us | 1.25 us, slow_cold | met |
-| startup, 10 us VIN ramp | at most 20 us | 10.2 us | 11.6 us, slow_cold | met |
-| bias_startup, from the end of a 1 ms ramp | at most 20 us | 0 us | 0 us | met |
-| output_noise, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 140 uVrms | 151 uVrms, fast_hot | missed, gates nothing |
-| model_psrr_agreement | at most 3 dB | no model yet | no model yet | pending |
-| no_load (own): error at 0 mA | at most 72 mV | 11.4 mV | 16.1 mV, fast_hot | met |
-| phase_margin_no_load (own), 0 and 50 pF | at least 45 deg | 45.7 deg | 45.7 deg, tt | met |
-| overshoot_no_load (own), 10 to 0 mA | at most 200 mV | 148 mV | 160 mV, fast_hot | met |
-| settling_no_load (own) | at most 3 us | 2.21 us | 2.21 us, slow_cold | met |
-| undershoot_from_no_load (own), 0 to 10 mA | at most 200 mV | 161 mV | 189 mV, fast_hot | met |
-| settling_from_no_load (own) | at most 3 us | 1.06 us | 1.07 us, slow_cold | met |
-| trim_skew (own), live 0111 to 1000 at 3.3 V | at most 20 ns | 7.2 ns | 8.7 ns, fast_hot | met |
-| bias_current (own), a branch | reported | 1.01 uA | 0.72 to 1.38 uA | reported |
-| amp_rejection (own): beta gm1 R_dn | at least 56 dB | 47.0 dB | 44.1 dB, fast_hot | missed, pending |
+| regulation_tt | at most 72 mV | 6.3, tt | 5.22, tt | met |
+| regulation | at most 72 mV | 8.89, fast_hot | 8.54, fast_hot_1v8 | met |
+| vout_trimmed | at most 18 mV | 14.5, fast_hot sample 24 | 13.2, fast_hot sample 23 (88 of 90 samples: two gave no operating point) | met |
+| vout_untrimmed | reported | 70.6, fast_hot sample 13 | 72.6 (88 of 90 samples) | reported (stretch) |
+| dropout | at most 300 mV | 137, slow_cold | 122, slow_cold | met |
+| quiescent_current | at most 60 uA | 49.5, tt 3.3 | 49.1, tt 3.3 | met |
+| phase_margin | at least 45 deg | 47.1, slow_cold 50p 10m 3.3 | 46.7, slow_cold 50p 10m 3.3 | met |
+| psrr_1k | at least 46 dB | 63.2, fast_hot_1v8 0 10m 1.8 | 65.8, fast_hot_1v8 0 10m 1.8 | met |
+| psrr_100k | at least 20 dB | 31.4, fast_hot_1v8 50p 10m 1.8 | 32.2, fast_hot_1v8 50p 10m 1.8 | met |
+| undershoot | at most 200 mV | 133, fast_hot_1v8 50p 1.8 | 142, fast_hot_1v8 50p 1.8 | met |
+| overshoot | at most 200 mV | 159, fast_hot 50p 1.8 | 155, fast_hot 50p 1.8 | met |
+| settling_rise | at most 3 us | 1.51, fast_hot_1v8 0 1.8 | 1.59, fast_hot_1v8 50p 1.8 | met |
+| settling_fall | at most 3 us | 1.95, fast_hot_1v8 0 3.3 | 2.03, fast_hot_1v8 0 3.3 | met |
+| startup | at most 20 us | not measured: 1 of 40 runs stopped at vref (tt, 0 pF, 0.1 mA, 3.3 V) | 15.5, slow_cold 50p 100u 1.8 | met |
+| bias_startup | at most 20 us | not measured: 5 of 10 runs stopped at vref | 0, tt 3.3 | met |
+| model_psrr_agreement | at most 3 dB | no model yet | no model yet | pending: no model yet |
+| output_noise | at most 80 uVrms | 340, fast_hot_1v8 10m 1.8 | 355, fast_hot_1v8 10m 1.8 | missed, stretch: gates nothing |
+| no_load | at most 72 mV | 20.7, fast_hot 3.3 | 17.4, fast_hot 3.3 | met |
+| phase_margin_no_load | at least 45 deg | 53.8, slow_cold_bcs 50p 0 1.8 | 56.9, slow_cold_bcs 50p 0 1.8 | met |
+| phase_margin_fast_cold | at least 45 deg | 54.3, fast_hot 50p 0 temp=-40 1.8 | 57.3, fast_hot 50p 0 temp=-40 1.8 | met |
+| quiescent_fast_cold | at most 60 uA | 49.2, fast_hot temp=-40 | 48.8, fast_hot temp=-40 | met |
+| overshoot_no_load | at most 200 mV | 158, fast_hot 50p 1.8 | 154, fast_hot 50p 1.8 | met |
+| settling_no_load | at most 3 us | 2.04, slow_cold 0 3.3 | 2.15, slow_cold 0 3.3 | met |
+| undershoot_from_no_load | at most 200 mV | 198, fast_hot 50p 1.8 | 199, fast_hot 50p 1.8 | met |
+| settling_from_no_load | at most 3 us | 1.54, fast_hot_1v8 50p 1.8 | 1.63, fast_hot_1v8 50p 1.8 | met |
+| sink_rest_current | at most 0.5 uA | 3.5e-04, fast_hot_1v8 50p 3.3 | 3.5e-04, fast_hot_1v8 50p 3.3 | met |
+| sink_speedup | at least 1.5 | 1.03, fast_hot_1v8 50p 3.3 | 1.02, fast_hot_1v8 50p 3.3 | missed, pending |
+| trim_skew | at most 20 ns | 8.69, fast_hot | 8.69, fast_hot | met |
+| bias_current | reported | 1.38, fast_hot | 1.38, fast_hot | reported (stretch) |
+| amp_rejection | at least 56 dB | 45.4, fast_hot | 45.4, fast_hot | missed, pending |
 
-`make results` runs the same benches at tt alone and prints this table's tt figures.
+trim_skew, bias_current and amp_rejection come from the block benches, so both of their columns
+are schematic. The two trim samples without a figure in the CI run failed in ngspice's operating
+point, which the trim bench now retries with its sweeps from the other end (see the design
+notes); the startup and bias_startup runs that stopped on the schematic are also there.
 
-Open items, and the rows missed at any corner, are listed in `signoff/pending`, which CI prints.
+`make results` runs the benches at tt alone and prints the table of that run. Open items, and
+the rows missed at any corner, are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 
@@ -86,15 +117,17 @@ bench at tt and prints the results table:
 make results
 ```
 
-and one command runs the tests, pytest and then the whole sign-off run (this is what `.ci/run`
-calls):
+and one command runs the tests (this is what `.ci/run` calls): pytest, then `make layout`, then
+the sign-off of the drawn core (`signoff/murlo_core.toml`) and of the regulator
+(`signoff/murlo.toml`):
 
 ```
 make test
 ```
 
 A single bench at one corner runs with `make loop CORNER=slow_cold` (any bench name of
-`signoff/murlo.toml`).
+`signoff/murlo.toml`). `make schematic` runs every bench at every corner on the schematic, and
+`make crossings` the runs outside CI that `doc/crossings.md` records.
 
 ## Pins
 
@@ -112,8 +145,8 @@ A single bench at one corner runs with `make loop CORNER=slow_cold` (any bench n
 |---|---|
 | ngspice 45 with the kit's OSDI models | every bench |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models |
-| Python 3 with numpy, scipy, matplotlib and pytest (installed into `.venv` by make) | trim selection, noise integration, command benches, tests |
-| `signoff` | the project's sign-off: it runs the benches at the corners and holds each figure to its limit |
+| Python 3 with numpy, scipy, matplotlib, pytest and klayout (installed into `.venv` by make) | trim selection, noise integration, command benches, tests, the core's layout script |
+| `signoff`, with Magic, netgen and KLayout's DRC deck behind it | the project's sign-off: DRC, LVS and extraction of the core, then every bench at the corners with each figure held to its limit |
 
-The last line of `signoff run signoff/murlo.toml` is the verdict. Only SIGNOFF PASS is signed
-off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF
+OPEN means that everything that failed is on the pending list.
