@@ -5,7 +5,7 @@ The plan of murlo was reviewed before any design work by reading only, and the p
 fixed. A second reading of the plan added cases S1 and S2, and a second round of the review
 added R9 to R13. The table keeps each finding with its failing case, its severity, the fix, and
 the test or run that covers it. Figures in R1 to R8, S1 and S2 come from the CI sign-off run of
-2026-12-24 on the schematic unless marked otherwise. Figures in R9 to R13 come from the CI
+2026-12-24 on the schematic unless marked otherwise. Figures in R9 to R13 come from the last CI
 sign-off run of 2026-12-25 with the core extracted from its layout (pass and sink schematic),
 unless marked otherwise. The runs outside CI are listed with their commands in
 ``doc/crossings.md``.
@@ -137,8 +137,7 @@ unless marked otherwise. The runs outside CI are listed with their commands in
        mirror offset with load, and the trimmed error exceeds 18 mV.
      - breaks vout_trimmed
      - the amplifier's bias stays fixed: one PB unit of tail at every load.
-     - vout_trimmed on 30 samples at tt, slow_cold and fast_hot: 13.2 mV worst, extracted,
-       on 88 of the 90 samples; two gave no operating point in that run.
+     - vout_trimmed on 30 samples at tt, slow_cold and fast_hot: 13.2 mV worst, extracted.
    * - R13
      - every corner, 10 mA: the own row amp_rejection computed beta gm1 R_dn, while the
        current that VIN drives into GATE is supplied through the 1:4 mirror as 2.5 gm1.
