@@ -107,8 +107,8 @@ unless marked otherwise. The runs outside CI are listed with their commands in
      - slow_cold_bcs, 0 mA, 50 pF, 1.8 V: without the sink's 4.7 uA bleed the pass carries
        only the divider's 5.5 uA and the no-load margin falls from 40.5 to 23.5 deg.
      - breaks phase_margin_no_load
-     - bleed removed; an explicit minimum load of 15 uA in an 80 kohm divider (units 3 um
-       wide), the tail at one 1 uA unit with the fold sinks rebalanced (5 and 18.5 uA), and
+     - bleed removed; an explicit minimum load in an 80 kohm divider (units 3 um wide), 13.7
+       to 16.7 uA over the corners (divider bench, schematic), the tail at one 1 uA unit with the fold sinks rebalanced (5 and 18.5 uA), and
        the sink of R11 for the release that the slower loop leaves.
      - own rows phase_margin_no_load at five corners and phase_margin_fast_cold (ff, -40 C):
        56.9 deg and 57.3 deg worst, extracted. The margin on 30 mismatch samples is a run
@@ -117,7 +117,7 @@ unless marked otherwise. The runs outside CI are listed with their commands in
      - fast_hot_1v8 and slow_cold, 10 to 0 mA, 50 pF: after the peak the pass is off, and only
        the divider and the bleed pull VOUT down; settling reaches 2.9 to 3.2 us.
      - breaks settling_no_load
-     - the 15 uA minimum load of R9, and a sink whose trip arms a timer that keeps a hold
+     - the minimum load of R9, and a sink whose trip arms a timer that keeps a hold
        current on its gate for 2 to 8 us while the amplifier shuts the pass.
      - own rows settling_no_load and overshoot_no_load at five corners, 0 and 50 pF: 2.15 us
        and 154 mV worst, extracted.

@@ -26,7 +26,8 @@ frequency and the pass device sees little supply ripple. Its input pair runs on 
 tail, and its single compensation capacitor Cc (2.8 pF) runs from VOUT into the source of the
 output-side NMOS cascode, which splits the GATE and VOUT poles without a right-half-plane zero.
 The divider is a 216-unit rppd string of 80 kohm, so it is also the minimum load: the pass
-carries 15 uA at 0 mA, which holds the loop's margin at no load. It takes one of 16 taps to FB
+carries its 13.7 to 16.7 uA at 0 mA (divider bench at the five corners, schematic, last CI run
+of 2026-12-25), which holds the loop's margin at no load. It takes one of 16 taps to FB
 through a tree of NMOS switches, and C_FF from SENSE to FB keeps the feedback a 0.5 divider at
 the loop's frequencies whatever the switches' resistance. The bias is a cascoded beta
 multiplier whose start-up has no zero-current state at DC: a weak always-on pull-up lifts a
