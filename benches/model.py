@@ -1,0 +1,455 @@
+#!/usr/bin/env python3
+"""model: the model's PSRR from block parameters against the regulator's transistors."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from murlo.figures import require  # noqa: E402
+from murlo.model import (Matching, agreement_db, crossover_hz, offset_drift, offset_sigma,  # noqa: E402
+                         pelgrom_sigma, psrr_db, read_parameters)
+from murlo.ngspice import leaf_includes, run  # noqa: E402
+
+# amplifier and pass at the load current, FB held for AC by a DC servo
+AMPLIFIER = """* model parameters: amplifier with the pass
+.include {header}
+.include {root}/circuits/murlo_bias.sp
+.include {root}/circuits/murlo_amp.sp
+.include {root}/circuits/murlo_pass.sp
+
+vin vin 0 dc {{vdd}} ac 0
+vref vref 0 0.6
+xbias vin 0 nb pb murlo_bias
+
+xamp vin 0 vref fb gate vout nb pb murlo_amp
+xpass vin gate vout murlo_pass
+iload vout 0 {{iload}}
+rtop vout mid 200k
+rbottom mid 0 200k
+
+lservo mid fb 1e12
+cservo fb fbac 1
+vfbac fbac 0 dc 0 ac 0
+iprobe 0 gate dc 0 ac 0
+
+* AC holds on GATE and VOUT, open until the injection run
+rhold_gate gate hold_gate 1e15
+vhold_gate hold_gate hold_gate_cap dc 0 ac 0
+chold_gate hold_gate_cap 0 1
+rhold_out vout hold_out 1e15
+chold_out hold_out 0 1
+
+.control
+set num_threads=1
+op
+let vout_v = v(vout)
+let gate_v = v(gate)
+let gm1 = @n.xamp.xm1.nsg13_hv_pmos[gm]
+let gm_c = @n.xamp.xcas_o.nsg13_hv_nmos[gm] + @n.xamp.xcas_o.nsg13_hv_nmos[gmb]
+let r_up = 1 / @n.xamp.xtop_o.nsg13_hv_pmos[gds]
+let gm_mirror = @n.xamp.xtop_m.nsg13_hv_pmos[gm]
+let c_mirror = @n.xamp.xtop_m.nsg13_hv_pmos[cgg] + @n.xamp.xtop_o.nsg13_hv_pmos[cgg] + @n.xamp.xcas_m.nsg13_hv_nmos[cdd]
+let c_x = @n.xamp.xcas_o.nsg13_hv_nmos[css] + @n.xamp.xm2.nsg13_hv_pmos[cdd] + @n.xamp.xsink_o.nsg13_hv_nmos[cdd]
+let c_fb = @n.xamp.xm1.nsg13_hv_pmos[cgg]
+let cc = @c.xamp.xcc.c1[capacitance]
+echo "vout_v = $&vout_v"
+echo "gate_v = $&gate_v"
+echo "gm1 = $&gm1"
+echo "r_up = $&r_up"
+echo "gm_mirror = $&gm_mirror"
+echo "c_mirror = $&c_mirror"
+echo "c_fb_pair = $&c_fb"
+echo "cc = $&cc"
+echo "c_x = $&c_x"
+echo "gm_c = $&gm_c"
+let sink_m_gm = @n.xamp.xsink_m.nsg13_hv_nmos[gm]
+let sink_m_id = @n.xamp.xsink_m.nsg13_hv_nmos[ids]
+let sink_o_gm = @n.xamp.xsink_o.nsg13_hv_nmos[gm]
+let sink_o_id = @n.xamp.xsink_o.nsg13_hv_nmos[ids]
+let mirror_gm = @n.xamp.xtop_o.nsg13_hv_pmos[gm]
+let mirror_id = @n.xamp.xtop_o.nsg13_hv_pmos[ids]
+echo "sink_m_gm = $&sink_m_gm"
+echo "sink_m_id = $&sink_m_id"
+echo "sink_o_gm = $&sink_o_gm"
+echo "sink_o_id = $&sink_o_id"
+echo "mirror_gm = $&mirror_gm"
+echo "mirror_id = $&mirror_id"
+
+* output resistance, GATE driven by a 1 A probe
+alter iprobe acmag=1
+ac lin 1 1m 1m
+let r_out = mag(v(gate))
+let x_follow = real(v(xamp.fold_o) / v(gate))
+echo "r_out = $&r_out"
+echo "x_follow = $&x_follow"
+alter iprobe acmag=0
+
+* GATE over VIN with FB held
+alter vin acmag=1
+ac lin 1 1m 1m
+let tracking = real(v(gate))
+echo "tracking = $&tracking"
+alter vin acmag=0
+
+* GATE's admittance, then GATE and VIN driven together, with VOUT held
+alter rhold_gate = 1m
+alter rhold_out = 1m
+alter vhold_gate acmag=1
+ac lin 1 {injection_frequency} {injection_frequency}
+let alone_im = imag(i(vhold_gate))
+echo "gate_alone_im = $&alone_im"
+alter vin acmag=1
+ac lin 1 {injection_frequency} {injection_frequency}
+let together_im = imag(i(vhold_gate))
+echo "gate_with_vin_im = $&together_im"
+.endc
+.end
+"""
+
+INJECTION_FREQUENCY = 1e5
+FB_FREQUENCY = 1e6
+
+# pass, sink and divider alone, at the amplifier deck's voltages
+PARTS = """* model parameters: pass, sink and divider
+.include {header}
+.include {root}/circuits/murlo_bias.sp
+.include {root}/circuits/murlo_pass.sp
+.include {root}/circuits/murlo_sink.sp
+.include {root}/circuits/murlo_divider.sp
+
+* pass
+vpass_in pass_in 0 dc {{vdd}} ac 0
+vpass_gate pass_gate 0 dc {gate_v} ac 0
+vpass_out pass_out 0 dc {vout_v} ac 0
+xpass pass_in pass_gate pass_out murlo_pass
+
+* sink at rest
+vsink_in sink_in 0 dc {{vdd}}
+vsink_out sink_out 0 dc {vout_v}
+vsink_gate sink_gate 0 dc {gate_v}
+xbias sink_in 0 nb pb_sink murlo_bias
+xsink sink_in 0 sink_out sink_gate nb murlo_sink
+
+* divider at code 1000
+vdivider_in divider_in 0 dc {{vdd}} ac 0
+vsense sense 0 dc {vout_v} ac 0
+xbias_divider divider_in 0 nb_divider pb murlo_bias
+vtrim3 trim3 0 {{vlogic}}
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+xdivider divider_in 0 sense fb trim3 trim2 trim1 trim0 nb_divider pb murlo_divider
+
+.control
+set num_threads=1
+op
+let beta = v(fb) / v(sense)
+let r_string = v(sense) / abs(i(vsense))
+let c_ff = @c.xdivider.xcff.c1[capacitance]
+let sink_cd = @c.xsink.xrate_capacitor.c1[capacitance]
+let sink_gd = @n.xsink.xrate_diode.nsg13_hv_nmos[gm] + @n.xsink.xrate_diode.nsg13_hv_nmos[gds]
+let c_sink = @n.xsink.xmsink.nsg13_hv_nmos[cdd]
+let pass_current = abs(i(vpass_out))
+echo "beta = $&beta"
+echo "r_string = $&r_string"
+echo "c_ff = $&c_ff"
+echo "sink_cd = $&sink_cd"
+echo "sink_gd = $&sink_gd"
+echo "c_sink_drain = $&c_sink"
+echo "pass_current = $&pass_current"
+
+* FB driven from SENSE, then from VIN through the tree's gates
+alter vsense acmag=1
+ac lin 1 {fb_frequency} {fb_frequency}
+let fb_re = real(v(fb))
+let fb_im = imag(v(fb))
+echo "fb_sense_re = $&fb_re"
+echo "fb_sense_im = $&fb_im"
+alter vsense acmag=0
+alter vdivider_in acmag=1
+ac lin 1 {fb_frequency} {fb_frequency}
+let fb_re = real(v(fb))
+let fb_im = imag(v(fb))
+echo "fb_vin_re = $&fb_re"
+echo "fb_vin_im = $&fb_im"
+alter vdivider_in acmag=0
+
+* pass admittances: GATE, then VOUT, driven at a low and a high frequency
+alter vpass_gate acmag=1
+ac lin 1 1k 1k
+let out_re = real(i(vpass_out))
+let out_im = imag(i(vpass_out))
+let gate_im = imag(i(vpass_gate))
+echo "y_gate_1k_out_re = $&out_re"
+echo "y_gate_1k_out_im = $&out_im"
+echo "y_gate_1k_gate_im = $&gate_im"
+ac lin 1 1meg 1meg
+let out_re = real(i(vpass_out))
+let out_im = imag(i(vpass_out))
+let gate_im = imag(i(vpass_gate))
+echo "y_gate_1meg_out_re = $&out_re"
+echo "y_gate_1meg_out_im = $&out_im"
+echo "y_gate_1meg_gate_im = $&gate_im"
+alter vpass_gate acmag=0
+alter vpass_out acmag=1
+ac lin 1 1k 1k
+let out_re = real(i(vpass_out))
+let out_im = imag(i(vpass_out))
+let gate_im = imag(i(vpass_gate))
+echo "y_out_1k_out_re = $&out_re"
+echo "y_out_1k_out_im = $&out_im"
+echo "y_out_1k_gate_im = $&gate_im"
+ac lin 1 1meg 1meg
+let out_re = real(i(vpass_out))
+let out_im = imag(i(vpass_out))
+let gate_im = imag(i(vpass_gate))
+echo "y_out_1meg_out_re = $&out_re"
+echo "y_out_1meg_out_im = $&out_im"
+echo "y_out_1meg_gate_im = $&gate_im"
+alter vpass_out acmag=0
+.endc
+.end
+"""
+
+# the regulator on its transistors: PSRR, then Tian's outer loop gain at SENSE
+REGULATOR = """* model check: the regulator's transistors
+.include {header}
+{includes}
+.include {root}/benches/pins.sp
+.include {root}/benches/load.sp
+.include {root}/circuits/murlo.sp
+.param bit3=1 bit2=0 bit1=0 bit0=0
+
+vsupply supply 0 dc {{vdd}} ac 0
+rsupply supply vin 1
+xdut vin 0 vout vref trim3 trim2 trim1 trim0 gate gate sense murlo_loops
+xload vout load_set load
+vload load_set 0 {{iload}}
+cload vout 0 {cload}
+vprobe sense vout dc 0 ac 0
+iprobe 0 sense dc 0 ac 0
+
+.control
+set num_threads=1
+op
+let vout_op = v(vout)
+echo "vout_v = $&vout_op"
+
+alter vsupply acmag=1
+ac dec 20 10 10meg
+let vin_ac = v(vin)
+let rejection = -db(v(vout) / vin_ac)
+wrdata psrr.txt rejection
+alter vsupply acmag=0
+
+alter vprobe acmag=1
+ac dec 20 1k 100meg
+set voltage_plot = $curplot
+let tv = -v(vout) / v(sense)
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 20 1k 100meg
+let returned = -i(vprobe)
+let ti = -returned / (returned + 1)
+let tv_run = {{$voltage_plot}}.tv
+let ratio = (tv_run * ti - 1) / (tv_run + ti + 2)
+wrdata loop_gain.txt mag(ratio)
+.endc
+.end
+"""
+
+WIRES = re.compile(r"^\s*(cwire_\w+)\s+(\S+)\s+(\S+)\s+(\S+)", re.M | re.I)
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def wire_loads():
+    """The top level's estimated wire capacitances, by the net they load."""
+    loads = {}
+    for _, net, _, value in WIRES.findall((ROOT / "circuits" / "murlo.sp").read_text()):
+        loads[net.upper()] = loads.get(net.upper(), 0.0) + parse_value(value)
+    for net in ("GATE", "GATE_PASS", "VOUT"):
+        if net not in loads:
+            raise SystemExit(f"model: no wire load on {net} in circuits/murlo.sp")
+    return loads
+
+
+def parse_value(word):
+    if word[-1].lower() in UNITS:
+        return float(word[:-1]) * UNITS[word[-1].lower()]
+    return float(word)
+
+
+def pass_admittances(figures):
+    """gm, gds, Cgs, Cgd and Cdb of the pass from its admittances."""
+    high = 2 * math.pi * 1e6
+    cgd = figures["y_gate_1meg_out_im"] / high
+    return {
+        "pass_gm": -figures["y_gate_1k_out_re"],
+        "pass_gds": -figures["y_out_1k_out_re"],
+        "pass_cgd": cgd,
+        "pass_cgs": -figures["y_gate_1meg_gate_im"] / high - cgd,
+        "pass_cdb": -figures["y_out_1meg_out_im"] / high - cgd,
+    }
+
+
+DEVICE = re.compile(r"^(x\w+)\s.*?\bw=(\S+)\s+l=(\S+)", re.M)
+MISMATCH = re.compile(r"^\.param\s+sg13g2_hv_(nmos|pmos)_delvto_mm\s*=\s*(\S+)", re.M)
+
+
+def matching(values):
+    """Offset inputs: the kit's threshold mismatch, the amplifier's sizes and operating point."""
+    library = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib"
+    a_vt = {kind: float(value) * 1e6 for kind, value in MISMATCH.findall(library.read_text())}
+    sizes = {name: (parse_value(w) * 1e6, parse_value(l) * 1e6)
+             for name, w, l in DEVICE.findall((ROOT / "circuits" / "murlo_amp.sp").read_text())}
+    for kind in ("nmos", "pmos"):
+        if kind not in a_vt:
+            raise SystemExit(f"model: no {kind} threshold mismatch in {library}")
+    for name in ("xm1", "xsink_m", "xsink_o", "xtop_m", "xtop_o"):
+        if name not in sizes:
+            raise SystemExit(f"model: no {name} in circuits/murlo_amp.sp")
+    return Matching(
+        gm1=values["gm1"],
+        pair_sigma_vt=pelgrom_sigma(a_vt["pmos"] * 1e-6, *sizes["xm1"]),
+        sink_m_current=values["sink_m_id"],
+        sink_m_gm=values["sink_m_gm"],
+        sink_m_sigma_vt=pelgrom_sigma(a_vt["nmos"] * 1e-6, *sizes["xsink_m"]),
+        sink_o_current=values["sink_o_id"],
+        sink_o_gm=values["sink_o_gm"],
+        sink_o_sigma_vt=pelgrom_sigma(a_vt["nmos"] * 1e-6, *sizes["xsink_o"]),
+        mirror_current=values["mirror_id"],
+        mirror_gm_per_amp=values["mirror_gm"] / values["mirror_id"],
+        mirror_sigma_vt=math.hypot(pelgrom_sigma(a_vt["pmos"] * 1e-6, *sizes["xtop_m"]),
+                                   pelgrom_sigma(a_vt["pmos"] * 1e-6, *sizes["xtop_o"])),
+    )
+
+
+def read_curve(path):
+    table = np.loadtxt(path)
+    if table.ndim != 2 or table.shape[1] < 2 or len(table) < 10:
+        raise SystemExit(f"model: {path} holds no curve")
+    return table[:, 0], table[:, 1]
+
+
+def at_frequency(freq, values, target):
+    return float(np.interp(math.log10(target), np.log10(freq), values))
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    c_load = parse_value(os.environ.get("SIGNOFF_CLOAD", "0"))
+
+    # blocks
+    amplifier, _ = run(AMPLIFIER.format(header=header, root=ROOT, injection_frequency=INJECTION_FREQUENCY), folder,
+                       "amplifier")
+    names = ["vout_v", "gate_v", "gm1", "r_up", "gm_mirror", "c_mirror", "c_fb_pair",
+             "cc", "c_x", "r_out", "x_follow", "tracking", "gm_c", "gate_alone_im", "gate_with_vin_im", "sink_m_gm", "sink_m_id", "sink_o_gm", "sink_o_id",
+             "mirror_gm", "mirror_id"]
+    values = dict(zip(names, require(amplifier, names)))
+    parts, _ = run(PARTS.format(header=header, root=ROOT, gate_v=values["gate_v"], vout_v=values["vout_v"],
+                                fb_frequency=FB_FREQUENCY), folder, "parts")
+    part_names = ["beta", "r_string", "c_ff", "sink_cd", "sink_gd", "c_sink_drain", "pass_current",
+                  "fb_sense_re", "fb_sense_im", "fb_vin_re", "fb_vin_im"]
+    part_names += [f"y_{drive}_{frequency}_{item}" for drive in ("gate", "out") for frequency in ("1k", "1meg")
+                   for item in ("out_re", "out_im", "gate_im")]
+    parts = dict(zip(part_names, require(parts, part_names)))
+
+    load = parse_value(os.environ["SIGNOFF_ILOAD"])
+    if abs(parts["pass_current"] - load) > 0.05 * load + 20e-6:
+        print(f"model: the pass carries {parts['pass_current'] * 1e3:.3f} mA at the amplifier's voltages, "
+              f"not the load's {load * 1e3:.3f} mA", file=sys.stderr)
+        return 1
+    r_dn = 1 / (1 / values["r_out"] - 1 / values["r_up"])
+
+    # FB from the two drives: (g_top + sC_FF)/fb_sense is FB's admittance, and VIN's share of it sC_in
+    omega = 2 * math.pi * FB_FREQUENCY
+    g_top = 1 / (parts["r_string"] * (1 - parts["beta"]))
+    admittance = (g_top + 1j * omega * parts["c_ff"]) / complex(parts["fb_sense_re"], parts["fb_sense_im"])
+    c_fb_vin = (admittance * complex(parts["fb_vin_re"], parts["fb_vin_im"])).imag / omega
+    c_fb_divider = admittance.imag / omega - parts["c_ff"] - c_fb_vin
+    wires = wire_loads()
+    admittances = pass_admittances(parts)
+
+    # the amplifier's own capacitance at GATE, and what VIN drives into GATE besides the pass
+    omega = 2 * math.pi * INJECTION_FREQUENCY
+    pass_gate = admittances["pass_cgs"] + admittances["pass_cgd"]
+    c_gate_amplifier = -values["gate_alone_im"] / omega - pass_gate
+    c_vin_gate = values["gate_with_vin_im"] / omega + c_gate_amplifier + admittances["pass_cgd"]
+    parameters = {
+        "gm1": values["gm1"],
+        "gm_c": values["gm_c"],
+        "c_x": values["c_x"],
+        "r_up": values["r_up"],
+        "r_dn": r_dn,
+        "x_follow": values["x_follow"],
+        "tracking": values["tracking"],
+        "c_vin_gate": c_vin_gate,
+        "gm_mirror": values["gm_mirror"],
+        "c_mirror": values["c_mirror"],
+        "cc": values["cc"],
+        "c_gate": c_gate_amplifier + wires["GATE"] + wires["GATE_PASS"],
+        "pass_gm": admittances["pass_gm"],
+        "pass_gds": admittances["pass_gds"],
+        "pass_cgs": admittances["pass_cgs"],
+        "pass_cgd": admittances["pass_cgd"],
+        "pass_cdb": admittances["pass_cdb"],
+        "beta": parts["beta"],
+        "r_string": parts["r_string"],
+        "c_ff": parts["c_ff"],
+        "c_fb": values["c_fb_pair"] + c_fb_divider,
+        "c_fb_vin": c_fb_vin,
+        "c_out": wires["VOUT"] + parts["c_sink_drain"],
+        "sink_cd": parts["sink_cd"],
+        "sink_gd": parts["sink_gd"],
+    }
+    path = folder / "parameters.txt"
+    path.write_text("".join(f"{name} = {value:.6g}\n" for name, value in parameters.items()))
+    loop = read_parameters(path, c_load=c_load)
+
+    # transistors
+    includes = leaf_includes(ROOT, os.environ["SIGNOFF_NETLIST"])
+    regulator, _ = run(REGULATOR.format(header=header, includes=includes, root=ROOT, cload=c_load),
+                       folder, "regulator")
+    (vout,) = require(regulator, ["vout_v"])
+    if abs(vout - 1.2) > 0.072:
+        print(f"model: VOUT is {vout:.3f} V, the regulator is not regulating", file=sys.stderr)
+        return 1
+    freq, measured = read_curve(folder / "psrr.txt")
+    loop_freq, loop_magnitude = read_curve(folder / "loop_gain.txt")
+    below = np.nonzero(loop_magnitude < 1)[0]
+    if not len(below) or below[0] == 0:
+        print("model: the transistors' loop gain at SENSE has no crossover", file=sys.stderr)
+        return 1
+    k = below[0]
+    crossing = math.exp(np.interp(0.0, [math.log(loop_magnitude[k]), math.log(loop_magnitude[k - 1])],
+                                  [math.log(loop_freq[k]), math.log(loop_freq[k - 1])]))
+
+    # model
+    modelled = psrr_db(loop, freq)
+    np.savetxt(folder / "psrr_model.txt", np.column_stack([freq, modelled]), fmt="%.6g",
+               header="frequency_hz model_psrr_db")
+    for label, target in (("1k", 1e3), ("100k", 1e5), ("1m", 1e6)):
+        print(f"psrr_{label}_db = {at_frequency(freq, measured, target):.3f}")
+        print(f"psrr_{label}_model_db = {at_frequency(freq, modelled, target):.3f}")
+    predicted = crossover_hz(loop)
+    print(f"crossover_mhz = {crossing / 1e6:.4f}")
+    print(f"crossover_model_mhz = {predicted / 1e6:.4f}")
+    print(f"crossover_error_pct = {abs(predicted - crossing) / crossing * 100:.2f}")
+    offsets = matching(values)
+    print(f"offset_vout_sigma_mv = {offset_sigma(offsets) / loop.beta * 1e3:.3f}")
+    print(f"offset_drift_cold_mv = {offset_drift(offsets, -40.0) / loop.beta * 1e3:.3f}")
+    model_100k = at_frequency(freq, modelled, 1e5)
+    print(f"psrr_100k_error_db = {agreement_db(model_100k, at_frequency(freq, measured, 1e5)):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
