@@ -277,3 +277,49 @@ the 40 start-up runs to "timestep too small" at vref during the VIN ramp, at ste
 20 ns; on the extracted core the CI run gave all of them. The bench's reference is an ideal
 0.6 V behind 10 kohm with 1 pF, and the node stalls where the pair's channel forms. This is not
 mended yet.
+
+## The model's PSRR at 100 kHz
+
+The model (`murlo/model.py`) solves the loop's small-signal equations on four nodes (VOUT,
+GATE, the output cascode's source X, and FB) from parameters that `benches/model.py` takes from
+the block schematics at each corner. The first cut, with FB as beta(s) VOUT and the amplifier's
+supply path as R_up, R_dn and the measured tracking, read 31.5 dB at 100 kHz at tt against
+33.6 dB on the transistors, and 0.2 to 4.1 dB off over the five corners (schematic, 10 mA,
+0 pF). Three causes were found, one at a time, by comparing the model's node voltages with the
+transistors' at 100 kHz:
+
+| Cause | Seen as | Fix |
+|---|---|---|
+| VIN reaches FB through the gates of the tree's switches, which sit at VIN | FB over VOUT read 0.545 at 100 kHz, not 0.5 | FB is a node, with a capacitance to VIN (71 fF at tt) from the divider driven at SENSE and at VIN |
+| the amplifier block ran on ideal 1 uA units, while the bias gives 0.72 to 1.38 uA a branch | transistors 36.4 dB, model 32.3 dB at slow_cold_bcs | the block decks use the bias block |
+| the cascode gate (ncas) follows VIN through its PMOS source above about 0.7 MHz, so X moves with VIN; the mirror-side cascode follows too, and the two sides cancel at GATE | a model with the output side alone read 3.5 dB high | VIN's injection into GATE is taken from the block with GATE and VIN driven together and VOUT held, beside GATE's own admittance |
+
+With the three fixes the model is within 0.26 to 0.74 dB of the schematic and 0.90 to 1.64 dB of
+the extracted core at 100 kHz (model bench at the five corners, 10 mA, 0 and 50 pF, runs of
+2026-12-25). Above the loop's crossover the model holds less well: at 1 MHz it reads 1.4 to
+2.2 dB higher than the schematic and 2.5 to 3.4 dB higher than the extracted core. The block
+schematics do not have the core's wiring, which accounts for some of the second difference; we
+have not separated it further.
+
+## The rejection budget row
+
+The amp_rejection row holds beta 2.5 gm1 R_dn of the amplifier to 56 dB at every corner. It
+reads 45.4 to 49.7 dB (amp bench, schematic block, CI run of 2026-12-25), lowest at fast_hot,
+where VIN is 3.3 V and the output cascode stands about 2.2 V across it. We tried three changes
+in scratch copies of the amplifier, each on its own, with the amp bench at the five corners
+and the loop bench at the two cases where the margin is least (schematic, runs of 2026-12-25):
+
+| Change | amp_rejection, tt / slow_cold / fast_hot / slow_cold_bcs / fast_hot_1v8 | margin, slow_cold, 10 mA, 50 pF, 3.3 V | margin, slow_cold_bcs, 0 mA, 50 pF, 1.8 V |
+|---|---|---|---|
+| none | 48.9 / 49.7 / 45.4 / 49.7 / 48.5 dB | 47.1 deg | 53.8 deg |
+| tail of two units, 2 uA | 51.7 / 52.5 / 48.4 / 52.5 / 51.3 dB | 46.7 deg | 39.0 deg |
+| both cascodes twice as long at the same W/L | 57.6 / 58.3 / 49.2 / 58.3 / 57.0 dB | 44.0 deg | 52.5 deg |
+| both fold sinks twice as long, same current | 51.8 / 52.9 / 46.8 / 52.9 / 51.2 dB | 47.5 deg | 54.2 deg |
+
+A larger tail raises gm1 and costs the no-load margin that R9 and S2 bought with the 1 uA
+tail. Longer cascodes raise R_dn at 1.8 V but load the cascode's source node, and the margin at
+10 mA and 50 pF falls under 45 deg. Longer sinks cost nothing in these two cases and gain 1.4 to
+3.2 dB. None of the three reaches 56 dB at fast_hot: at 3.3 V the output cascode's drain
+conductance, not the sink's, sets R_dn, and a cascode long enough to lift it weighs on the
+inner loop. The row stays open with its best figure, and psrr_1k, which the budget is meant to
+secure, reads 65.8 dB or more on the extracted core.
