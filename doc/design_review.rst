@@ -148,4 +148,8 @@ unless marked otherwise. The runs outside CI are listed with their commands in
        missed and pending. The rejection from the measured tracking reads 64.0 dB at tt
        (amp bench, schematic) against 67.5 dB from the psrr bench (tt, 10 mA, 0 and 50 pF,
        extracted); the budget's own equation stays under the measurement, for the reason in
-       the design notes.
+       the design notes. A 2 uA tail, longer cascodes and longer fold sinks were tried on the
+       schematic; none reaches 56 dB at fast_hot, and the first two cost stability margin
+       (design notes, the rejection budget row). The model of the loop's PSRR, which takes
+       the tracking of GATE from the amplifier block, agrees with the transistors at 100 kHz
+       within 3 dB at every corner (model_psrr_agreement).

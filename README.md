@@ -58,17 +58,49 @@ files and extraction, with one short row (the current from VIN after a ramp, SEN
 1.2 V). `signoff/murlo.toml` lists the core as a drawn cell, so every bench of the regulator
 simulates the extracted core inside the schematic top level.
 
+## Model, own rule checks and planted faults
+
+`murlo/model.py` is a Python model (numpy) of the loop's small signals, of the amplifier's
+offset and of the output against trim code. The model bench (`benches/model.py`) takes its
+parameters at each corner from simulations of the blocks, then simulates the whole regulator on
+the extracted core and holds the model's PSRR at 100 kHz within 3 dB of the transistors
+(model_psrr_agreement) and its outer loop crossover within 20% (model_crossover_agreement).
+The production trim picks its code from the same tap table (`murlo/trim.py`). The datasheet
+says where the model stops holding.
+
+`layout/rules.py` is our own measurement of two of the kit's rules on the drawn core: every
+part of an N+ area outside an n-well within 20 um of a substrate tie (LU.b), and the space
+beside a wide line on Metal1, Metal2 to Metal5 and TopMetal2. `signoff/murlo_core.toml` runs it
+as the bench rules, with the rows latchup_tie_distance, wide_metal1_space and
+wide_metal2_5_space; the core holds no TopMetal2, which the script says. Its tests draw small
+cells in a temporary folder (`tests/test_rules.py`).
+
+Each planted fault is a patch that signoff applies to a copy of the project:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tests/faults/tree_msb_swapped.patch` | the last level of the trim tree on the wrong polarity of TRIM3, schematic and layout | regulation_tt |
+| `tests/faults/cc_on_mirror_side.patch` | Cc into the mirror-side cascode's source, schematic and layout | model_crossover_agreement |
+| `tests/faults/substrate_ties_left_out.patch` | the NMOS rows' substrate ties left out of the layout script | the kit's DRC, LU.b |
+
+There is no clock and no synthesised logic: the trim decode is four transistor buffers and the
+divider's tree of switches, and TRIM is static. The specification's logic checks (a reset test
+in Icarus, the kit's OpenROAD flow, a logic fault) have nothing to judge, and signoff's `logic`
+line prints N/A.
+
 ## Results
 
 Both columns hold the worst figure over the five corners (tt; slow_cold, ss at -40 C; fast_hot,
 ff at 85 C and 3.3 V; slow_cold_bcs; fast_hot_1v8) and over the row's load, supply,
 capacitance and mismatch cases, with the corner where it falls. The extracted column comes from
-the last CI sign-off run of 2026-12-25 (`.ci/run` on a clean clone, 35 minutes on 8 cores,
-which runs `signoff run signoff/murlo.toml` with the core extracted from its layout, pass and
-sink schematic). The schematic column comes from
-`make schematic` on the same day, which runs the same benches with every cell schematic (trim on
-30 samples at its three corners). The block benches (amp, bias, divider) always simulate their
-block's schematic.
+the last CI sign-off run of 2026-12-25 at commit 48f7960 (`.ci/run` on a clean clone, 20
+minutes on 8 cores, which runs `signoff run signoff/murlo.toml` with the core extracted from
+its layout, pass and sink schematic). The schematic column comes from `make schematic` on the
+same day, which runs the same benches with every cell schematic (trim on 30 samples at its
+three corners), and for the two model rows from the model bench on the schematic that day. The
+block benches (amp, bias, divider) always simulate their block's schematic. The datasheet
+(`doc/datasheet.md`) holds the same table with the rows of the drawn core, the curves, and what
+is not covered.
 
 | Row | Limit | Schematic, worst | Extracted core, worst | Status |
 |---|---|---|---|---|
@@ -87,7 +119,7 @@ block's schematic.
 | settling_fall | at most 3 us | 1.95, fast_hot_1v8 0 3.3 | 2.03, fast_hot_1v8 0 3.3 | met |
 | startup | at most 20 us | not measured: 1 of 40 runs stopped at vref (tt, 0 pF, 0.1 mA, 3.3 V) | 15.5, slow_cold 50p 100u 1.8 | met |
 | bias_startup | at most 20 us | not measured: 5 of 10 runs stopped at vref | 0, tt 3.3 | met |
-| model_psrr_agreement | at most 3 dB | no model yet | no model yet | pending: no model yet |
+| model_psrr_agreement | at most 3 dB | 0.74, slow_cold 0 10m 1.8 | 1.64, slow_cold_bcs 0 10m 1.8 | met |
 | output_noise | at most 80 uVrms | 340, fast_hot_1v8 10m 1.8 | 355, fast_hot_1v8 10m 1.8 | missed, stretch: gates nothing |
 | no_load | at most 72 mV | 20.7, fast_hot 3.3 | 17.4, fast_hot 3.3 | met |
 | phase_margin_no_load | at least 45 deg | 53.8, slow_cold_bcs 50p 0 1.8 | 56.9, slow_cold_bcs 50p 0 1.8 | met |
@@ -101,6 +133,7 @@ block's schematic.
 | sink_speedup | at least 1.5 | 1.03, fast_hot_1v8 50p 3.3 | 1.02, fast_hot_1v8 50p 3.3 | missed, pending |
 | trim_skew | at most 20 ns | 8.69, fast_hot | 8.69, fast_hot | met |
 | bias_current | reported | 1.38, fast_hot | 1.38, fast_hot | reported (stretch) |
+| model_crossover_agreement | at most 20 % | 11.0, slow_cold_bcs 50p 10m 1.8 | 7.61, fast_hot_1v8 0 10m 1.8 | met |
 | amp_rejection | at least 56 dB | 45.4, fast_hot | 45.4, fast_hot | missed, pending |
 
 trim_skew, bias_current and amp_rejection come from the block benches, so both of their columns
@@ -130,8 +163,9 @@ make test
 ```
 
 A single bench at one corner runs with `make loop CORNER=slow_cold` (any bench name of
-`signoff/murlo.toml`). `make schematic` runs every bench at every corner on the schematic, and
-`make crossings` the runs outside CI that `doc/crossings.md` records.
+`signoff/murlo.toml`). `make schematic` runs every bench at every corner on the schematic,
+`make crossings` the runs outside CI that `doc/crossings.md` records, and `make datasheet` the
+runs behind the datasheet's curves and then their plots in `doc/plots/`.
 
 ## Pins
 
@@ -149,7 +183,7 @@ A single bench at one corner runs with `make loop CORNER=slow_cold` (any bench n
 |---|---|
 | ngspice 45 with the kit's OSDI models | every bench |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models |
-| Python 3 with numpy, scipy, matplotlib, pytest and klayout (installed into `.venv` by make) | trim selection, noise integration, command benches, tests, the core's layout script |
+| Python 3 with numpy, scipy, matplotlib, pytest and klayout (installed into `.venv` by make) | the model, trim selection, noise integration, command benches, tests, the core's layout script and rule script, the datasheet's plots |
 | `signoff`, with Magic, netgen and KLayout's DRC deck behind it | the project's sign-off: DRC, LVS and extraction of the core, then every bench at the corners with each figure held to its limit |
 
 The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF

@@ -285,7 +285,8 @@ GATE, the output cascode's source X, and FB) from parameters that `benches/model
 the block schematics at each corner. The first cut, with FB as beta(s) VOUT and the amplifier's
 supply path as R_up, R_dn and the measured tracking, read 31.5 dB at 100 kHz at tt against
 33.6 dB on the transistors, and 0.2 to 4.1 dB off over the five corners (schematic, 10 mA,
-0 pF). Three causes were found, one at a time, by comparing the model's node voltages with the
+0 pF, scratch runs of the bench's earlier versions on 2026-12-25, as are the figures in the
+table). Three causes were found, one at a time, by comparing the model's node voltages with the
 transistors' at 100 kHz:
 
 | Cause | Seen as | Fix |
@@ -295,8 +296,8 @@ transistors' at 100 kHz:
 | the cascode gate (ncas) follows VIN through its PMOS source above about 0.7 MHz, so X moves with VIN; the mirror-side cascode follows too, and the two sides cancel at GATE | a model with the output side alone read 3.5 dB high | VIN's injection into GATE is taken from the block with GATE and VIN driven together and VOUT held, beside GATE's own admittance |
 
 With the three fixes the model is within 0.26 to 0.74 dB of the schematic and 0.90 to 1.64 dB of
-the extracted core at 100 kHz (model bench at the five corners, 10 mA, 0 and 50 pF, runs of
-2026-12-25). Above the loop's crossover the model holds less well: at 1 MHz it reads 1.4 to
+the extracted core at 100 kHz (model bench at the five corners, 10 mA, 0 and 50 pF: a schematic
+run of 2026-12-25 and the CI run of that day at commit 48f7960). Above the loop's crossover the model holds less well: at 1 MHz it reads 1.4 to
 2.2 dB higher than the schematic and 2.5 to 3.4 dB higher than the extracted core. The block
 schematics do not have the core's wiring, which accounts for some of the second difference; we
 have not separated it further.

@@ -1,0 +1,217 @@
+# murlo datasheet
+
+Murlo is a capacitor-less low-dropout regulator hard macro for IHP SG13G2. It takes 1.8 to
+3.3 V and a 0.6 V reference, and gives a trimmed 1.2 V at 0 to 10 mA into 0 to 50 pF of on-chip
+load from -40 to 85 C. It is meant for the synthesizer and the LNA of a 2.4 GHz radio, so its
+rejection of supply ripple is the figure that matters most. A PMOS-input folded-cascode
+amplifier drives a 2 mm PMOS pass device, with one 2.8 pF compensation capacitor from VOUT into
+the output cascode's source; a trimmed rppd divider closes the loop, and a sink takes the
+surplus current when the load falls. The circuit and its choices are described in the README.
+
+Every figure below says where it comes from. "Extracted" means the core (bias, amplifier, Cc,
+divider with its tree and trim buffers) simulated as extracted from its drawn layout, with the
+pass device and the sink still schematic. "Schematic" means every cell simulated from its
+schematic. "Model" means the Python model of `murlo/model.py`.
+
+## Pins
+
+| Pin | Direction | Range | Notes |
+|---|---|---|---|
+| VIN | supply | 1.8 to 3.3 V | also the source of the pass device |
+| VSS | ground | 0 V | the one substrate ground |
+| VOUT | output | 1.2 V, 0 to 10 mA, 0 to 50 pF | SENSE and CC join it inside the macro |
+| VREF | input | 0.6 V | a MOS gate, no DC current |
+| TRIM3 to TRIM0 | input | high 1.08 V to VIN, low below 0.3 V | static, TRIM3 is the MSB, 1000 is nominal |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Input VIN | 1.8 to 3.3 V |
+| Temperature | -40 to 85 C |
+| Load current | 0 to 10 mA |
+| Load capacitance | 0 to 50 pF, on chip |
+| Reference | 0.6 V, driven through up to 10 kohm |
+| Trim code | 0000 to 1111, static; set once from one reading at 1.8 V, 1 mA, 27 C with code 1000 |
+
+The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.8 V, -40 C, passives wcs), fast_hot (ff,
+3.3 V, 85 C, passives bcs), slow_cold_bcs (ss, 1.8 V, -40 C, passives bcs) and fast_hot_1v8
+(ff, 1.8 V, 85 C, passives wcs). Each row holds at every corner, and over every case of load,
+supply and capacitance that the row names, unless it names fewer corners.
+
+## Electrical characteristics
+
+Each row of the specification, and each of our own rows, with its worst figure over the five
+corners and over the row's cases of load, supply, capacitance and mismatch, and where it falls.
+The extracted column comes from the CI run of 2026-12-25 at commit 48f7960 (`.ci/run` on a
+clean clone with an empty HOME, 20 minutes on 8 cores), and for the last four rows
+from its run of `signoff/murlo_core.toml` on the core alone. The schematic column comes from
+`make schematic` of the same day and from the model bench on the schematic at the five corners
+(`signoff sim signoff/murlo.toml model --schematic`, same day). The table is written by
+`doc/results_table.py` from those runs' `values.csv` files.
+
+| Row | Limit | Extracted core, worst | Schematic, worst | Status |
+|---|---|---|---|---|
+| regulation_tt | at most 72 mV | 5.222, tt | 6.303, tt | met |
+| regulation | at most 72 mV | 8.541, fast_hot_1v8 | 8.892, fast_hot | met |
+| vout_trimmed | at most 18 mV | 13.23, fast_hot sample 23 | 14.48, fast_hot sample 24 | met |
+| vout_untrimmed | reported | 72.58, fast_hot sample 17 | 70.56, fast_hot sample 13 | reported |
+| dropout | at most 300 mV | 122.3, slow_cold | 136.9, slow_cold | met |
+| quiescent_current | at most 60 uA | 49.12, tt vdd=3.3 | 49.53, tt vdd=3.3 | met |
+| phase_margin | at least 45 deg | 46.66, slow_cold cload=50p iload=10m vdd=3.3 | 47.06, slow_cold cload=50p iload=10m vdd=3.3 | met |
+| psrr_1k | at least 46 dB | 65.79, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | 63.19, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | met |
+| psrr_100k | at least 20 dB | 32.16, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | 31.37, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | met |
+| undershoot | at most 200 mV | 142, fast_hot_1v8 cload=50p vdd=1.8 | 132.8, fast_hot_1v8 cload=50p vdd=1.8 | met |
+| overshoot | at most 200 mV | 155.1, fast_hot cload=50p vdd=1.8 | 159, fast_hot cload=50p vdd=1.8 | met |
+| settling_rise | at most 3 us | 1.591, fast_hot_1v8 cload=50p vdd=1.8 | 1.51, fast_hot_1v8 cload=0 vdd=1.8 | met |
+| settling_fall | at most 3 us | 2.031, fast_hot_1v8 cload=0 vdd=3.3 | 1.951, fast_hot_1v8 cload=0 vdd=3.3 | met |
+| startup | at most 20 us | 15.48, slow_cold cload=50p iload=100u vdd=1.8 | not measured | met |
+| bias_startup | at most 20 us | 0, tt vdd=1.8 | not measured | met |
+| model_psrr_agreement | at most 3 dB | 1.638, slow_cold_bcs cload=0 iload=10m vdd=1.8 | 0.742, slow_cold cload=0 iload=10m vdd=1.8 | met |
+| output_noise | at most 80 uVrms | 355.3, fast_hot_1v8 iload=10m vdd=1.8 | 339.8, fast_hot_1v8 iload=10m vdd=1.8 | missed, stretch |
+| no_load | at most 72 mV | 17.4, fast_hot vdd=3.3 | 20.68, fast_hot vdd=3.3 | met |
+| phase_margin_no_load | at least 45 deg | 56.87, slow_cold_bcs cload=50p iload=0 vdd=1.8 | 53.81, slow_cold_bcs cload=50p iload=0 vdd=1.8 | met |
+| phase_margin_fast_cold | at least 45 deg | 57.32, fast_hot cload=50p iload=0 temp=-40 vdd=1.8 | 54.31, fast_hot cload=50p iload=0 temp=-40 vdd=1.8 | met |
+| quiescent_fast_cold | at most 60 uA | 48.77, fast_hot temp=-40 | 49.23, fast_hot temp=-40 | met |
+| overshoot_no_load | at most 200 mV | 153.8, fast_hot cload=50p vdd=1.8 | 158.2, fast_hot cload=50p vdd=1.8 | met |
+| settling_no_load | at most 3 us | 2.148, slow_cold cload=0 vdd=3.3 | 2.044, slow_cold cload=0 vdd=3.3 | met |
+| undershoot_from_no_load | at most 200 mV | 199, fast_hot cload=50p vdd=1.8 | 198.3, fast_hot cload=50p vdd=1.8 | met |
+| settling_from_no_load | at most 3 us | 1.629, fast_hot_1v8 cload=50p vdd=1.8 | 1.538, fast_hot_1v8 cload=50p vdd=1.8 | met |
+| sink_rest_current | at most 0.5 uA | 0.0003503, fast_hot_1v8 cload=50p vdd=3.3 | 0.0003455, fast_hot_1v8 cload=50p vdd=3.3 | met |
+| sink_speedup | at least 1.5 | 1.022, fast_hot_1v8 cload=50p vdd=3.3 | 1.033, fast_hot_1v8 cload=50p vdd=3.3 | missed |
+| trim_skew | at most 20 ns | 8.691, fast_hot | 8.691, fast_hot | met |
+| bias_current | reported | 1.38, fast_hot | 1.38, fast_hot | reported |
+| model_crossover_agreement | at most 20 % | 7.61, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | 10.96, slow_cold_bcs cload=50p iload=10m vdd=1.8 | met |
+| amp_rejection | at least 56 dB | 45.44, fast_hot | 45.44, fast_hot | missed |
+| core_supply_current | at least 10 uA, at most 80 uA | 40.76, ff | not run | met |
+| latchup_tie_distance | at most 20 um | 11.9, tt | not run | met |
+| wide_metal1_space | at least 0 um | 2.48, tt | not run | met |
+| wide_metal2_5_space | at least 0 um | 0.16, tt | not run | met |
+
+"not measured" means that at least one run of the row gave no figure: on the schematic, 1 of
+the 40 start-up runs and 5 of the 10 bias start-up runs stopped at vref during the VIN ramp
+(design notes, operating points that still fail). "not run" means that the row has no
+schematic run: the last four rows judge the drawn core only. trim_skew, bias_current and
+amp_rejection come from block benches, which simulate their block's schematic in both runs.
+In the CI run two of the 90 trim samples (slow_cold, 12 and 22) gave their figures only when
+the bench ran their check again with the supply sweeps from the other end. The planted faults
+were all caught in the same CI run: the swapped tree by regulation_tt (87.6 mV), Cc on the
+mirror side by model_crossover_agreement (219 to 260%), and the missing substrate ties by the
+kit's DRC (LU.b, 65 places).
+
+## Curves
+
+The curves come from `make datasheet`, which runs the benches named under each plot through
+`runs/datasheet.toml` on the extracted core, and then draws the plots with `doc/plots.py`. The
+plots in `doc/plots/` and the list of the runs and figures behind them (`doc/plots/runs.txt`)
+are generated files; the runs were made on 2026-12-25.
+
+### Supply rejection
+
+![PSRR against frequency](plots/psrr.png)
+
+The model bench at tt, 1.8 V, 50 pF and 0.1, 1 and 10 mA. At 100 kHz the transistors give
+36.4, 36.3 and 34.5 dB and the model 34.5, 34.5 and 33.1 dB. From 10 kHz up to the loop's
+crossover near 0.75 MHz the model lies within 3.5 dB below and 2.2 dB above the transistors.
+Below a few kHz it gives 3 to 19 dB less than the transistors, where the rejection depends on
+how exactly GATE follows VIN, and above 1 MHz it reads high (see the model below).
+
+### Load transient
+
+![Load steps with and without the sink](plots/load_step.png)
+
+The load_step_wave deck at tt, 1.8 V, 50 pF: the 0.1 to 10 mA step drops VOUT by 122 mV with
+and without the sink, since the sink acts only while VOUT rises. On the 10 to 0.1 mA release
+VOUT rises by 121 mV with the sink and by 197 mV without it. The notch near 101 us is the sink's
+trip.
+
+### Trim
+
+![Output error against trim code](plots/trim.png)
+
+The trim bench at tt on 30 mismatch samples. The nominal line is the tap table with FB at VREF.
+Before trim the reading at 1.8 V, 1 mA and 27 C lies 34.9 mV below to 66.2 mV above 1.2 V (sigma
+26.7 mV), and the worst error over 0.1 to 10 mA and 1.8 to 3.3 V is 6.6 to 70.1 mV. After the
+production trim it is 3.2 to 9.0 mV, with codes from 0010 to 1011.
+
+### Dropout
+
+![Dropout against load](plots/dropout.png)
+
+The dropout_load deck at slow_cold: VIN minus VOUT where VOUT has fallen 1% below its 1.8 V
+value is 1.3, 11.9, 35.2 and 122.3 mV at 0.1, 1, 3 and 10 mA.
+
+### Start-up
+
+![Start-up on the 10 us ramp](plots/startup.png)
+
+The startup_wave deck at tt, 1.8 V, 10 mA (a resistive load of 120 ohm) and 50 pF: VOUT stays
+within 1% of its final 1.195 V from 11.8 us after the start of the 10 us VIN ramp.
+
+### Output noise
+
+![Output noise density and its integral](plots/noise.png)
+
+The noise bench at tt, 1.8 V, 10 mA: 294 uVrms from 10 Hz to 100 kHz, and 925 nV/rtHz at 10 kHz.
+The spectrum is ngspice's .noise of the regulator, so it is an estimate: .noise is a
+small-signal analysis at the operating point, and ngspice's devices are silent in a transient.
+Flicker noise dominates below 100 kHz. The stretch row asks for 80 uVrms, which is missed.
+
+### Layout of the core
+
+![murlo_core](murlo_core.png)
+
+`make layout` draws the core (261.7 by 172.3 um) with `layout/murlo_core.py` from the kit's
+PCells. It passes the kit's DRC, LVS against its schematic files, and our own script
+`layout/rules.py`, which measures LU.b and the wide-metal spacing rules (results above).
+
+## The model
+
+`murlo/model.py` is a small-signal model of the loop on four nodes (VOUT, GATE, the output
+cascode's source and FB) whose parameters `benches/model.py` takes at each corner from block
+simulations: the amplifier with the bias (gm1, R_up, R_dn, the tracking of GATE, gm_c, what VIN
+drives into GATE), the pass device's admittances at the load current, the sink's rate detector,
+and the divider with C_FF and the coupling of VIN into FB through the tree's gates. The bench
+then simulates the whole regulator on the extracted core and prints the model's error at
+100 kHz, the PSRR of both at 1 kHz, 100 kHz and 1 MHz, and the outer loop's crossover from the
+model and from Tian's probe at SENSE. The same parameters give the amplifier's input offset
+from the kit's threshold mismatch (25.3 mV sigma at VOUT at tt, 10 mA, from the psrr run of
+`make datasheet`, against 26.7 mV from the 30 samples of its trim run) and its drift to -40 C. The model also gives
+the output against trim code from the tap table, which the production trim uses to pick the
+code.
+
+The model stops holding in two places. Below a few kHz the rejection depends on how closely
+GATE follows VIN, which the model takes from one DC reading of the amplifier, and it reads 3 to
+19 dB under the transistors there (the psrr run of `make datasheet`). Above the crossover it
+reads 2.5 to 3.4 dB high at 1 MHz against the extracted core (model bench of the CI run, 10 mA,
+five corners) and 1.4 to 2.2 dB high against the schematic (the model bench's schematic run
+named above). At 100 kHz, the row's frequency, the two runs give 0.90 to 1.64 dB and 0.26 to
+0.74 dB.
+
+## Logic
+
+There is no clock and no synthesised logic. The trim decode is the four input buffers and the
+binary tree of switches in the divider, all transistors, and TRIM is static. So the
+specification's logic checks (a reset test in Icarus, the kit's OpenROAD flow, a planted logic
+fault) have nothing to judge, and the project has no RTL. The configurations of signoff used
+here are of kinds models and analog, which run no RTL checks; their `logic` line, which
+compares cells with a Verilog model, prints N/A.
+
+## Not covered
+
+- The pass device and the sink are not drawn. They are simulated from their schematics, with
+  estimated wire loads, in every run.
+- The output noise is an estimate from .noise, not a measured or transient figure.
+- The block benches (amp, bias, divider) simulate their block's schematic, so the rows trim_skew,
+  bias_current and amp_rejection have schematic figures only.
+- Rows in `signoff/pending`, which CI prints: amp_rejection (45.4 dB worst against 56), missed
+  at every corner; the budget's equation does not describe how GATE follows VIN, and three
+  changes that were tried cost stability margin or fall short at 3.3 V (design notes, the
+  rejection budget row). sink_speedup (1.02 worst against 1.5), where the pass supplies most of
+  the sink's extra current once VOUT falls (design notes, the sink does not speed up the release
+  enough). And the loop at VIN = 1.5 V, slow_cold, 10 mA, 0 pF, a run outside CI where ngspice
+  found no operating point.
+- On the schematic, some start-up runs stop at vref during the VIN ramp (design notes, operating
+  points that still fail); the extracted runs of CI gave every figure.
+- Runs outside CI (the crossings of the corners, a slow ramp through dropout, a live trim
+  change, the loop on mismatch samples) are in `doc/crossings.md`.
