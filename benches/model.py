@@ -181,42 +181,29 @@ echo "fb_vin_re = $&fb_re"
 echo "fb_vin_im = $&fb_im"
 alter vdivider_in acmag=0
 
-* pass admittances: GATE, then VOUT, driven at a low and a high frequency
-alter vpass_gate acmag=1
-ac lin 1 1k 1k
-let out_re = real(i(vpass_out))
-let out_im = imag(i(vpass_out))
-let gate_im = imag(i(vpass_gate))
-echo "y_gate_1k_out_re = $&out_re"
-echo "y_gate_1k_out_im = $&out_im"
-echo "y_gate_1k_gate_im = $&gate_im"
-ac lin 1 1meg 1meg
-let out_re = real(i(vpass_out))
-let out_im = imag(i(vpass_out))
-let gate_im = imag(i(vpass_gate))
-echo "y_gate_1meg_out_re = $&out_re"
-echo "y_gate_1meg_out_im = $&out_im"
-echo "y_gate_1meg_gate_im = $&gate_im"
-alter vpass_gate acmag=0
-alter vpass_out acmag=1
-ac lin 1 1k 1k
-let out_re = real(i(vpass_out))
-let out_im = imag(i(vpass_out))
-let gate_im = imag(i(vpass_gate))
-echo "y_out_1k_out_re = $&out_re"
-echo "y_out_1k_out_im = $&out_im"
-echo "y_out_1k_gate_im = $&gate_im"
-ac lin 1 1meg 1meg
-let out_re = real(i(vpass_out))
-let out_im = imag(i(vpass_out))
-let gate_im = imag(i(vpass_gate))
-echo "y_out_1meg_out_re = $&out_re"
-echo "y_out_1meg_out_im = $&out_im"
-echo "y_out_1meg_gate_im = $&gate_im"
-alter vpass_out acmag=0
-.endc
+{admittance_runs}.endc
 .end
 """
+
+ADMITTANCE_RUN = """ac lin 1 {frequency} {frequency}
+let out_re = real(i(vpass_out))
+let out_im = imag(i(vpass_out))
+let gate_im = imag(i(vpass_gate))
+echo "y_{drive}_{frequency}_out_re = $&out_re"
+echo "y_{drive}_{frequency}_out_im = $&out_im"
+echo "y_{drive}_{frequency}_gate_im = $&gate_im"
+"""
+
+
+def admittance_runs():
+    """The pass's GATE, then its VOUT, driven at a low and a high frequency."""
+    lines = []
+    for drive in ("gate", "out"):
+        lines.append(f"alter vpass_{drive} acmag=1")
+        lines += [ADMITTANCE_RUN.format(drive=drive, frequency=frequency) for frequency in ("1k", "1meg")]
+        lines.append(f"alter vpass_{drive} acmag=0")
+    return "\n".join(lines) + "\n"
+
 
 # the regulator on its transistors: PSRR, then Tian's outer loop gain at SENSE
 REGULATOR = """* model check: the regulator's transistors
@@ -355,7 +342,7 @@ def main():
              "mirror_gm", "mirror_id"]
     values = dict(zip(names, require(amplifier, names)))
     parts, _ = run(PARTS.format(header=header, root=ROOT, gate_v=values["gate_v"], vout_v=values["vout_v"],
-                                fb_frequency=FB_FREQUENCY), folder, "parts")
+                                fb_frequency=FB_FREQUENCY, admittance_runs=admittance_runs()), folder, "parts")
     part_names = ["beta", "r_string", "c_ff", "sink_cd", "sink_gd", "c_sink_drain", "pass_current",
                   "fb_sense_re", "fb_sense_im", "fb_vin_re", "fb_vin_im"]
     part_names += [f"y_{drive}_{frequency}_{item}" for drive in ("gate", "out") for frequency in ("1k", "1meg")
