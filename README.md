@@ -36,7 +36,8 @@ than about 0.07 V/us, through a 2 pF capacitor into a current comparator, but on
 1/2000 replica of the pass says the pass carries less than about 1.5 mA; a trip also arms a
 timer that keeps a small hold current on for a few microseconds while the amplifier shuts the
 pass. The circuit is described block by block in `circuits/`, and the design choices and the
-failures met on the way are in `doc/design_notes.md` and `doc/design_review.rst`.
+failures met on the way are in the [design notes](doc/design_notes.md) and the
+[design review](doc/design_review.rst).
 
 ## Layout of the core
 
@@ -98,8 +99,7 @@ minutes on 8 cores, which runs `signoff run signoff/murlo.toml` with the core ex
 its layout, pass and sink schematic). The schematic column comes from `make schematic` on the
 same day, which runs the same benches with every cell schematic (trim on 30 samples at its
 three corners), and for the two model rows from the model bench on the schematic that day. The
-block benches (amp, bias, divider) always simulate their block's schematic. The datasheet
-(`doc/datasheet.md`) holds the same table with the rows of the drawn core, the curves, and what
+block benches (amp, bias, divider) always simulate their block's schematic. The [datasheet](doc/datasheet.md) holds the same table with the rows of the drawn core, the curves, and what
 is not covered.
 
 | Row | Limit | Schematic, worst | Extracted core, worst | Status |
@@ -164,7 +164,7 @@ make test
 
 A single bench at one corner runs with `make loop CORNER=slow_cold` (any bench name of
 `signoff/murlo.toml`). `make schematic` runs every bench at every corner on the schematic,
-`make crossings` the runs outside CI that `doc/crossings.md` records, and `make datasheet` the
+`make crossings` the [runs outside CI](doc/crossings.md), and `make datasheet` the
 runs behind the datasheet's curves and then their plots in `doc/plots/`.
 
 ## Pins

@@ -25,7 +25,7 @@ corner to the transistors (slow_cold_bcs, fast_hot_1v8).
 
 | Case | Command | Figures (extracted core) | Mended |
 |---|---|---|---|
-| Loop at VIN = 1.5 V, slow_cold, 10 mA, 0 and 50 pF | `signoff sim runs/crossings.toml loop --corner slow_cold --at vdd=1.5 --at iload=10m --at cload=0,50p --samples 0` | 50 pF: 84.8 deg (GATE probe; the pass is near triode and the inner loop crosses at 31 MHz), 93.2 deg at SENSE. 0 pF: no figure; the operating point failed (Newton, gmin and source stepping, then the transient fallback) | not mended: the 0 pF case has no figure; the circuit at DC does not depend on the capacitor, so it is ngspice's operating point that fails here |
+| Loop at VIN = 1.5 V, slow_cold, 10 mA, 0 and 50 pF | `signoff sim runs/crossings.toml loop --corner slow_cold --at vdd=1.5 --at iload=10m --at cload=0,50p --samples 0` | 50 pF: 84.8 deg (GATE probe; the pass is near triode and the inner loop crosses at 31 MHz), 93.2 deg at SENSE. 0 pF: no figure; the operating point failed (Newton, gmin and source stepping, then the transient fallback) | not mended: the 0 pF case has no figure; the circuit at DC does not depend on the capacitor, so it is ngspice's operating point that fails here. Three scratch runs of the same case on 2026-12-25 did not mend it: the transient fallback over 300 us in 1 us steps failed again at vref, 200 gmin and source steps failed before it, and rshunt=1e8 converged, but to the state with the regulator off (VOUT 0 V) |
 | Slow VIN ramp down through dropout and back, slow_cold, 10 mA | `... dropout_ramp --corner slow_cold --samples 0` | dropout 122.0 mV going down and 122.8 mV coming back, VOUT 19.6 mV above its final value on the recovery | nothing |
 | Live TRIM change 0111 to 1000 at 3.3 V | `... trim_step --corner tt,slow_cold,fast_hot --at vdd=3.3 --samples 0` | the 11.0 mV step overshoots its new value by 18.7, 21.1 and 17.3 mV and settles within 1 mV in 1.9, 2.2 and 1.7 us; it never dips below the old value | nothing; no row holds this case (R8) |
 | Loop with the sink held at its peak (0.92 V on its gate), 0 mA, 0 and 50 pF, 1.8 V | `... loop_sink_on --corner tt,slow_cold_bcs,fast_hot_1v8 --at vdd=1.8 --at iload=0 --at cload=0,50p --samples 0` | the sink draws 1.07, 0.57 and 1.63 mA; margin 81.6 and 63.5 deg (tt), 78.6 and 71.4 deg (slow_cold_bcs), 84.2 and 57.9 deg (fast_hot_1v8) at 0 and 50 pF | nothing |

@@ -214,4 +214,4 @@ compares cells with a Verilog model, prints N/A.
 - On the schematic, some start-up runs stop at vref during the VIN ramp (design notes, operating
   points that still fail); the extracted runs of CI gave every figure.
 - Runs outside CI (the crossings of the corners, a slow ramp through dropout, a live trim
-  change, the loop on mismatch samples) are in `doc/crossings.md`.
+  change, the loop on mismatch samples) are recorded in Runs outside CI.
