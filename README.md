@@ -74,7 +74,10 @@ part of an N+ area outside an n-well within 20 um of a substrate tie (LU.b), and
 beside a wide line on Metal1, Metal2 to Metal5 and TopMetal2. `signoff/murlo_core.toml` runs it
 as the bench rules, with the rows latchup_tie_distance, wide_metal1_space and
 wide_metal2_5_space; the core holds no TopMetal2, which the script says. Its tests draw small
-cells in a temporary folder (`tests/test_rules.py`).
+cells in a temporary folder (`tests/test_rules.py`). A scratch run of the kit's KLayout deck on
+such a test cell (2026-12-25) flagged a wide Metal1 line against a narrow neighbour, but not two
+wide lines closer than the rule, so the script measures a wide line against every neighbour,
+wide or not.
 
 Each planted fault is a patch that signoff applies to a copy of the project:
 
