@@ -3,6 +3,7 @@
 .include $ROOT/benches/load.sp
 .include $ROOT/circuits/murlo_core.sp
 .include $ROOT/circuits/murlo.sp
+.include $ROOT/benches/no_sink.sp
 .param bit3=1 bit2=0 bit1=0 bit0=0
 
 * VIN ramps up in the run itself, so the transient starts from the trivial state at 0 V. An
@@ -18,17 +19,6 @@ xload vout load_set load
 vload load_set 0 pwl(0 100u 40u 100u 41u 10m 60u 10m 61u 0 80u 0 81u 10m 100u 10m 101u 100u 120u 100u 121u 1m 140u 1m)
 
 * The same regulator without the sink, on the same load, for sink_speedup.
-* Its wire loads copy those of murlo_loops, with GATE and SENSE joined as in murlo.
-.subckt murlo_no_sink VIN VSS VOUT VREF TRIM3 TRIM2 TRIM1 TRIM0
-xcore VIN VSS VREF VOUT GATE VOUT TRIM3 TRIM2 TRIM1 TRIM0 NB murlo_core
-xpass VIN GATE VOUT murlo_pass
-cwire_gate GATE VSS 60f
-cwire_gate_pass GATE VSS 40f
-cwire_vout VOUT VSS 150f
-cwire_cc VOUT VSS 30f
-cwire_sense VOUT VSS 40f
-.ends murlo_no_sink
-
 rsupply_bare supply vin_bare 1
 rreference_bare reference vref_bare 10k noisy=0
 xbare vin_bare 0 vout_bare vref_bare trim3 trim2 trim1 trim0 murlo_no_sink

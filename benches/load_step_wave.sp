@@ -3,6 +3,7 @@
 .include $ROOT/benches/load.sp
 .include $ROOT/circuits/murlo_core.sp
 .include $ROOT/circuits/murlo.sp
+.include $ROOT/benches/no_sink.sp
 .param bit3=1 bit2=0 bit1=0 bit0=0
 
 * VIN ramps up in the run itself, as in load_step
@@ -16,16 +17,6 @@ xload vout load_set load
 vload load_set 0 pwl(0 100u 40u 100u 41u 10m 60u 10m 61u 0 80u 0 81u 10m 100u 10m 101u 100u 120u 100u 121u 1m 140u 1m)
 
 * regulator without the sink
-.subckt murlo_no_sink VIN VSS VOUT VREF TRIM3 TRIM2 TRIM1 TRIM0
-xcore VIN VSS VREF VOUT GATE VOUT TRIM3 TRIM2 TRIM1 TRIM0 NB murlo_core
-xpass VIN GATE VOUT murlo_pass
-cwire_gate GATE VSS 60f
-cwire_gate_pass GATE VSS 40f
-cwire_vout VOUT VSS 150f
-cwire_cc VOUT VSS 30f
-cwire_sense VOUT VSS 40f
-.ends murlo_no_sink
-
 rsupply_bare supply vin_bare 1
 rreference_bare reference vref_bare 10k noisy=0
 xbare vin_bare 0 vout_bare vref_bare trim3 trim2 trim1 trim0 murlo_no_sink
@@ -64,7 +55,8 @@ let upper_bare = before_bare
 if final_bare > before_bare
   let upper_bare = final_bare
 end
-if lowest > 0 & lowest_bare > 0
+* no figure unless every measure gave a value and the output regulated before the edge
+if (before > 0) & (final > 0) & (lowest > 0) & (before_bare > 0) & (final_bare > 0) & (lowest_bare > 0) & (abs(before - 1.2) < 0.072)
   let undershoot = 1000 * (upper - lowest)
   let undershoot_bare = 1000 * (upper_bare - lowest_bare)
   echo "undershoot_mv = $&undershoot"
@@ -91,7 +83,7 @@ let lower_bare = before_bare
 if final_bare < before_bare
   let lower_bare = final_bare
 end
-if highest > 0 & highest_bare > 0
+if (before > 0) & (final > 0) & (highest > 0) & (before_bare > 0) & (final_bare > 0) & (highest_bare > 0) & (abs(before - 1.2) < 0.072)
   let overshoot = 1000 * (highest - lower)
   let overshoot_bare = 1000 * (highest_bare - lower_bare)
   echo "overshoot_mv = $&overshoot"

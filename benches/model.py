@@ -166,21 +166,7 @@ echo "c_sink_drain = $&c_sink"
 echo "pass_current = $&pass_current"
 
 * FB driven from SENSE, then from VIN through the tree's gates
-alter vsense acmag=1
-ac lin 1 {fb_frequency} {fb_frequency}
-let fb_re = real(v(fb))
-let fb_im = imag(v(fb))
-echo "fb_sense_re = $&fb_re"
-echo "fb_sense_im = $&fb_im"
-alter vsense acmag=0
-alter vdivider_in acmag=1
-ac lin 1 {fb_frequency} {fb_frequency}
-let fb_re = real(v(fb))
-let fb_im = imag(v(fb))
-echo "fb_vin_re = $&fb_re"
-echo "fb_vin_im = $&fb_im"
-alter vdivider_in acmag=0
-
+{fb_runs}
 {admittance_runs}.endc
 .end
 """
@@ -193,6 +179,21 @@ echo "y_{drive}_{frequency}_out_re = $&out_re"
 echo "y_{drive}_{frequency}_out_im = $&out_im"
 echo "y_{drive}_{frequency}_gate_im = $&gate_im"
 """
+
+
+FB_RUN = """alter {source} acmag=1
+ac lin 1 {frequency} {frequency}
+let fb_re = real(v(fb))
+let fb_im = imag(v(fb))
+echo "fb_{name}_re = $&fb_re"
+echo "fb_{name}_im = $&fb_im"
+alter {source} acmag=0
+"""
+
+
+def fb_runs():
+    return "".join(FB_RUN.format(source=source, name=name, frequency=FB_FREQUENCY)
+                   for source, name in (("vsense", "sense"), ("vdivider_in", "vin")))
 
 
 def admittance_runs():
@@ -341,8 +342,12 @@ def main():
              "cc", "c_x", "r_out", "x_follow", "tracking", "gm_c", "gate_alone_im", "gate_with_vin_im", "sink_m_gm", "sink_m_id", "sink_o_gm", "sink_o_id",
              "mirror_gm", "mirror_id"]
     values = dict(zip(names, require(amplifier, names)))
+    if abs(values["vout_v"] - 1.2) > 0.072:
+        print(f"model: the amplifier block holds VOUT at {values['vout_v']:.3f} V, it is not regulating",
+              file=sys.stderr)
+        return 1
     parts, _ = run(PARTS.format(header=header, root=ROOT, gate_v=values["gate_v"], vout_v=values["vout_v"],
-                                fb_frequency=FB_FREQUENCY, admittance_runs=admittance_runs()), folder, "parts")
+                                fb_runs=fb_runs(), admittance_runs=admittance_runs()), folder, "parts")
     part_names = ["beta", "r_string", "c_ff", "sink_cd", "sink_gd", "c_sink_drain", "pass_current",
                   "fb_sense_re", "fb_sense_im", "fb_vin_re", "fb_vin_im"]
     part_names += [f"y_{drive}_{frequency}_{item}" for drive in ("gate", "out") for frequency in ("1k", "1meg")
@@ -361,6 +366,10 @@ def main():
     g_top = 1 / (parts["r_string"] * (1 - parts["beta"]))
     admittance = (g_top + 1j * omega * parts["c_ff"]) / complex(parts["fb_sense_re"], parts["fb_sense_im"])
     c_fb_vin = (admittance * complex(parts["fb_vin_re"], parts["fb_vin_im"])).imag / omega
+    # The divider's share comes out negative (about -0.17 pF), and only its sum with the pair's,
+    # about 0.28 pF, enters the model. We take it for two approximations, not checked apart: this
+    # admittance lumps the tree's resistance at FB, and the pair's gate counts in full though the
+    # tail follows half of FB.
     c_fb_divider = admittance.imag / omega - parts["c_ff"] - c_fb_vin
     wires = wire_loads()
     admittances = pass_admittances(parts)

@@ -16,6 +16,9 @@ cload vout 0 {cload}
 .control
 set num_threads=1
 option method=gear reltol=1e-4
+op
+let regulating = v(vout)
+set regulating = $&regulating
 save v(vin) v(vout)
 tran 2n 80u 0 20n
 set wr_singlescale
@@ -28,13 +31,18 @@ let band = 0.01 * final
 let deviation = abs(v(vout) - final)
 let left_band = -1
 meas tran left_band when deviation=$&band cross=last
+let regulating = $regulating
 if abs(final - 1.2) > 0.072
   echo "startup_wave: VOUT ends at $&final V, outside the regulation window"
 else
-  if left_band > 0
-    let settle_us = left_band * 1e6
-    echo "settle_us = $&settle_us"
-    echo "vout_final_v = $&final"
+  if abs(final - regulating) > 0.012
+    echo "startup_wave: VOUT ends at $&final V, the operating point gives $&regulating V"
+  else
+    if left_band > 0
+      let settle_us = left_band * 1e6
+      echo "settle_us = $&settle_us"
+      echo "vout_final_v = $&final"
+    end
   end
 end
 .endc
