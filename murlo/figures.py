@@ -10,20 +10,27 @@ class FigureError(ValueError):
     pass
 
 
+def parse_line(line):
+    """(name, value) of a `name = value` line, or None for any other line."""
+    match = LINE.match(line)
+    if not match:
+        return None
+    name, word = match.groups()
+    try:
+        value = float(word)
+    except ValueError:
+        raise FigureError(f"{name}: '{word}' is not a number") from None
+    if not math.isfinite(value):
+        raise FigureError(f"{name}: {word} is not finite")
+    return name, value
+
+
 def parse_figures(text):
     figures = {}
     for line in text.splitlines():
-        match = LINE.match(line)
-        if not match:
-            continue
-        name, word = match.groups()
-        try:
-            value = float(word)
-        except ValueError:
-            raise FigureError(f"{name}: '{word}' is not a number") from None
-        if not math.isfinite(value):
-            raise FigureError(f"{name}: {word} is not finite")
-        figures[name] = value
+        figure = parse_line(line)
+        if figure:
+            figures[figure[0]] = figure[1]
     return figures
 
 

@@ -10,7 +10,7 @@ from dataclasses import dataclass, fields
 
 import numpy as np
 
-from murlo.figures import LINE
+from murlo.figures import FigureError, parse_line
 from murlo.trim import TARGET, tap_ratio
 
 VREF = 0.6
@@ -65,20 +65,17 @@ def read_parameters(path, c_load=0.0):
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
-        match = LINE.match(line)
-        if not match:
+        try:
+            parameter = parse_line(line)
+        except FigureError as error:
+            raise ModelError(f"{path}:{number}: {error}") from None
+        if parameter is None:
             raise ModelError(f"{path}:{number}: not a `name = value` line: {line.strip()}")
-        name, word = match.groups()
+        name, value = parameter
         if name not in names:
             raise ModelError(f"{path}:{number}: unknown parameter {name}")
         if name in values:
             raise ModelError(f"{path}:{number}: {name} given twice")
-        try:
-            value = float(word)
-        except ValueError:
-            raise ModelError(f"{path}:{number}: {name} = {word} is not a number") from None
-        if not math.isfinite(value):
-            raise ModelError(f"{path}:{number}: {name} is not finite")
         values[name] = value
     missing = sorted(names - set(values))
     if missing:
