@@ -48,9 +48,10 @@ clean clone with an empty HOME, 20 minutes on 8 cores), and for the last four ro
 from its run of `signoff/murlo_core.toml` on the core alone. The schematic column comes from
 `make schematic` of the same day and from the model bench on the schematic at the five corners
 (`signoff sim signoff/murlo.toml model --schematic`, same day). The table is written by
-`doc/results_table.py` from those runs' `values.csv` files. A second CI run at commit a02f9bc, after the
-model bench's admittance runs were rewritten as one loop, gave the same `values.csv` to the
-last digit (26 minutes on 8 cores).
+`doc/results_table.py` from those runs' `values.csv` files. Two later CI runs, at commit a02f9bc (26 minutes)
+and at commit 67fc60f (32 minutes), after the model bench's deck text was written by loops, the
+regulator without the sink moved into one file shared by both load-step decks, and the model's
+parameter file read with the figures' parser, gave the same `values.csv` to the last digit.
 
 | Row | Limit | Extracted core, worst | Schematic, worst | Status |
 |---|---|---|---|---|
