@@ -1,12 +1,21 @@
 """Layout of murlo_core (bias, error amplifier, trimmed divider) from the SG13_dev PCells."""
 import os
+import shutil
 import sys
+import tempfile
 from collections import namedtuple
 
 KLAYOUT_TECH = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
 sys.path[:0] = [KLAYOUT_TECH + "/python", KLAYOUT_TECH + "/python/pycell4klayout-api/source/python"]
 import klayout.db as db  # noqa: E402
+
+# The kit's PCell library writes each preprocessed module to one fixed name in the temp
+# folder and deletes it after import, so two drawings at once (the fault copies) race and
+# one exits. Each drawing imports it from a temp folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="murlo_pcells_")
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
+shutil.rmtree(tempfile.tempdir)
+tempfile.tempdir = None
 
 GDS = "build/gds/murlo_core.gds"
 PNG = "doc/murlo_core.png"

@@ -324,3 +324,15 @@ tail. Longer cascodes raise R_dn at 1.8 V but load the cascode's source node, an
 conductance, not the sink's, sets R_dn, and a cascode long enough to lift it weighs on the
 inner loop. The row stays open with its best figure, and psrr_1k, which the budget is meant to
 secure, reads 65.8 dB or more on the extracted core.
+
+## Two drawings of the core at once
+
+The project's CI at d8f947b (a 2-core machine) failed in the faults check: the build of
+cc_on_mirror_side (make layout in its copy) exited with 1, while tree_msb_swapped, built at the
+same moment in another copy, passed. The kit's PCell library writes each preprocessed PCell
+module to one fixed name in the temp folder (nmos_code_pre.py and so on) and deletes it after
+import, so two drawings that start together remove each other's files. Two drawings side by
+side, 12 times over, failed once with FileNotFoundError on /tmp/via_stack_code_pre.py (run of
+2026-12-25). The layout script now imports the library with a temp folder of its own and
+removes it afterwards; 30 pairs side by side then all passed, and the core's GDS is the same as
+before (KLayout's layout compare). The fault patches' line numbers in the layout script moved by 9.
