@@ -51,7 +51,9 @@ from its run of `signoff/murlo_core.toml` on the core alone. The schematic colum
 `doc/results_table.py` from those runs' `values.csv` files. Two later CI runs, at commit a02f9bc (26 minutes)
 and at commit 67fc60f (32 minutes), after the model bench's deck text was written by loops, the
 regulator without the sink moved into one file shared by both load-step decks, and the model's
-parameter file read with the figures' parser, gave the same `values.csv` to the last digit.
+parameter file read with the figures' parser, gave the same `values.csv` to the last digit, and so did
+a run at commit 6e29b2f on two cores (99 minutes on this machine), after the layout script's fix for
+two drawings at once (design notes, Two drawings of the core at once).
 
 | Row | Limit | Extracted core, worst | Schematic, worst | Status |
 |---|---|---|---|---|

@@ -336,3 +336,5 @@ side, 12 times over, failed once with FileNotFoundError on /tmp/via_stack_code_p
 2026-12-25). The layout script now imports the library with a temp folder of its own and
 removes it afterwards; 30 pairs side by side then all passed, and the core's GDS is the same as
 before (KLayout's layout compare). The fault patches' line numbers in the layout script moved by 9.
+`.ci/run` on a clean clone at 6e29b2f, held to two cores, then caught all three faults, the two
+of the regulator built side by side, and gave the same values.csv as the earlier CI runs.
