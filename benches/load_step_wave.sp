@@ -55,8 +55,8 @@ let upper_bare = before_bare
 if final_bare > before_bare
   let upper_bare = final_bare
 end
-* no figure unless every measure gave a value and the output regulated before the edge
-if (before > 0) & (final > 0) & (lowest > 0) & (before_bare > 0) & (final_bare > 0) & (lowest_bare > 0) & (abs(before - 1.2) < 0.072)
+* no figure unless every measure gave a value and both outputs regulated before the edge
+if (before > 0) & (final > 0) & (lowest > 0) & (before_bare > 0) & (final_bare > 0) & (lowest_bare > 0) & (abs(before - 1.2) < 0.072) & (abs(before_bare - 1.2) < 0.072)
   let undershoot = 1000 * (upper - lowest)
   let undershoot_bare = 1000 * (upper_bare - lowest_bare)
   echo "undershoot_mv = $&undershoot"
@@ -83,7 +83,7 @@ let lower_bare = before_bare
 if final_bare < before_bare
   let lower_bare = final_bare
 end
-if (before > 0) & (final > 0) & (highest > 0) & (before_bare > 0) & (final_bare > 0) & (highest_bare > 0) & (abs(before - 1.2) < 0.072)
+if (before > 0) & (final > 0) & (highest > 0) & (before_bare > 0) & (final_bare > 0) & (highest_bare > 0) & (abs(before - 1.2) < 0.072) & (abs(before_bare - 1.2) < 0.072)
   let overshoot = 1000 * (highest - lower)
   let overshoot_bare = 1000 * (highest_bare - lower_bare)
   echo "overshoot_mv = $&overshoot"

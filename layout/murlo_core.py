@@ -13,9 +13,11 @@ import klayout.db as db  # noqa: E402
 # folder and deletes it after import, so two drawings at once (the fault copies) race and
 # one exits. Each drawing imports it from a temp folder of its own.
 tempfile.tempdir = tempfile.mkdtemp(prefix="murlo_pcells_")
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
-shutil.rmtree(tempfile.tempdir)
-tempfile.tempdir = None
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
+finally:
+    shutil.rmtree(tempfile.tempdir)
+    tempfile.tempdir = None
 
 GDS = "build/gds/murlo_core.gds"
 PNG = "doc/murlo_core.png"

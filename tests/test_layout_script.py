@@ -7,7 +7,7 @@ from pathlib import Path
 SCRIPT = Path(__file__).resolve().parents[1] / "layout" / "murlo_core.py"
 
 # two of the kit's PCell modules that it preprocesses to a fixed name in the temp folder
-KIT_TEMP_FILES = ["nmos_code_pre.py", "via_stack_code_pre.py"]
+KIT_TEMP_FILES = ["ptap1_code_pre.py", "via_stack_code_pre.py"]
 
 
 def test_shared_temp_folder_untouched(tmp_path):

@@ -87,8 +87,8 @@ Each planted fault is a patch that signoff applies to a copy of the project:
 | `tests/faults/cc_on_mirror_side.patch` | Cc into the mirror-side cascode's source, schematic and layout | model_crossover_agreement |
 | `tests/faults/substrate_ties_left_out.patch` | the NMOS rows' substrate ties left out of the layout script | the kit's DRC, LU.b |
 
-signoff builds the faults' copies side by side. The kit's PCell library preprocesses its modules
-into fixed file names in the temp folder, so the layout script imports it from a temp folder of
+signoff builds the faults' copies side by side. The kit's PCell library preprocesses twelve of its
+modules into fixed file names in the temp folder, so the layout script imports it from a temp folder of
 its own; `tests/test_layout_script.py` checks that the shared one is left alone (design notes,
 Two drawings of the core at once).
 

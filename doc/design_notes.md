@@ -330,7 +330,8 @@ secure, reads 65.8 dB or more on the extracted core.
 The project's CI at d8f947b (a 2-core machine) failed in the faults check: the build of
 cc_on_mirror_side (make layout in its copy) exited with 1, while tree_msb_swapped, built at the
 same moment in another copy, passed. The kit's PCell library writes each preprocessed PCell
-module to one fixed name in the temp folder (nmos_code_pre.py and so on) and deletes it after
+module to one fixed name in the temp folder (ptap1_code_pre.py, via_stack_code_pre.py and ten
+more) and deletes it after
 import, so two drawings that start together remove each other's files. Two drawings side by
 side, 12 times over, failed once with FileNotFoundError on /tmp/via_stack_code_pre.py (run of
 2026-12-25). The layout script now imports the library with a temp folder of its own and
