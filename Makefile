@@ -21,12 +21,17 @@ $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest klayout
 	touch $@
 
+# the core's GDS, drawn when it is missing or older than its script
+GDS := build/gds/murlo_core.gds
+$(GDS): layout/murlo_core.py $(VENV)/.installed
+	$(KLAYOUT_PYTHON) layout/murlo_core.py
+
 # one bench at one corner: make loop CORNER=slow_cold
-$(BENCHES): venv
+$(BENCHES): venv $(GDS)
 	$(RUN) $(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out build/sim/$@
 
 # every bench at tt, then the results table
-results: venv
+results: venv $(GDS)
 	$(RUN) $(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --out build/results
 	cat build/results/spec/table.md
 
@@ -43,7 +48,7 @@ layout: venv
 
 # runs outside CI at the crossings of the ranges, recorded in doc/crossings.md
 CROSSINGS := runs/crossings.toml
-crossings: venv
+crossings: venv $(GDS)
 	$(RUN) $(SIGNOFF) sim $(CROSSINGS) bias amp divider -j 4 --corner fast_hot --at temp=-40 --at vdd=1.8,3.3 --samples 0 --out build/crossings/blocks_ff_cold
 	$(RUN) $(SIGNOFF) sim $(CROSSINGS) bias amp divider -j 4 --corner slow_cold,slow_cold_bcs --at temp=85 --samples 0 --out build/crossings/blocks_ss_hot
 	$(RUN) $(SIGNOFF) sim $(CROSSINGS) bias amp divider -j 4 --corner slow_cold_bcs,fast_hot_1v8 --samples 0 --out build/crossings/blocks_passives
@@ -57,8 +62,7 @@ crossings: venv
 
 # runs outside CI for the datasheet's plots, on the extracted core, then the plots in doc/plots
 DATASHEET := runs/datasheet.toml
-datasheet: venv
-	@test -f build/gds/murlo_core.gds || { echo "datasheet: build/gds/murlo_core.gds is missing, run make layout first"; exit 1; }
+datasheet: venv $(GDS)
 	$(RUN) $(SIGNOFF) sim $(DATASHEET) load_step_wave --corner tt --at vdd=1.8 --at cload=50p --out build/datasheet/load_step
 	$(RUN) $(SIGNOFF) sim $(DATASHEET) trim -j 3 --corner tt --samples 30 --out build/datasheet/trim
 	$(RUN) $(SIGNOFF) sim $(DATASHEET) dropout_load -j 3 --corner slow_cold --at iload=0.1m,1m,3m,10m --out build/datasheet/dropout
