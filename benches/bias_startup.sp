@@ -7,16 +7,14 @@
 vsupply supply 0 dc {vdd} pwl(0 0 1m {vdd})
 rsupply supply vin 1
 
-* The reference's own decoupling. Without it, the 10 kohm source leaves VREF held by the
-* pair's gate charge alone, and ngspice stalls on that node where the channel forms
-* (VIN near 0.72 V, ss, -40 C and ff, -40 C at 3.3 V).
-creference vref 0 1p
 xdut vin 0 vout vref trim3 trim2 trim1 trim0 murlo
 rload vout 0 1.2k
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* trtol=1 shortens the steps while the blocks turn on; at the default, 5 of the 10 schematic
+* runs met a NaN of the kit's PSP model on the ramp (design notes, NaN on the supply ramp).
+option method=gear reltol=1e-4 trtol=1
 op
 let regulating = v(vout)
 set regulating = $&regulating

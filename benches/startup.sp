@@ -7,23 +7,27 @@
 vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply supply vin 1
 
-* The reference's own decoupling. Without it, the 10 kohm source leaves VREF held by the
-* pair's gate charge alone, and ngspice stalls on that node where the channel forms
-* (VIN near 0.72 V, ss, -40 C and ff, -40 C at 3.3 V).
-creference vref 0 1p
+* Step guard for the VIN ramp. The kit's PSP model has no Newton limiting, and on a long step
+* while the blocks turn on an iterate can run off to kilovolts, where the model returns NaN and
+* the run stops (design notes, NaN on the supply ramp). The guard's edges every 50 ns hold the
+* step near 10 ns for 20 us, through the ramp and the start-up after it, and trtol=1 keeps it
+* short wherever a node still moves, so the rest of the record takes steps of up to 100 ns.
+* The guard drives only its own resistor.
+vstep_guard step_guard 0 pulse(0 1 0 50n 50n 50n 200n 100)
+rstep_guard step_guard 0 1k
 xdut vin 0 vout vref trim3 trim2 trim1 trim0 murlo
 rload vout 0 {1.2/iload}
 cload vout 0 {cload}
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 trtol=1
 op
 let regulating = v(vout)
 set regulating = $&regulating
 
 * The record runs to 80 us so that a part that never starts cannot pass.
-tran 2n 80u 0 20n
+tran 2n 80u 0 100n
 let final = v(vout)[length(v(vout)) - 1]
 let regulating = $regulating
 let band = 0.01 * final

@@ -7,15 +7,16 @@
 vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply supply vin 1
 
-* the reference's own decoupling, as in startup
-creference vref 0 1p
+* the step guard and trtol of startup
+vstep_guard step_guard 0 pulse(0 1 0 50n 50n 50n 200n 100)
+rstep_guard step_guard 0 1k
 xdut vin 0 vout vref trim3 trim2 trim1 trim0 murlo
 rload vout 0 {1.2/iload}
 cload vout 0 {cload}
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 trtol=1
 op
 let regulating = v(vout)
 set regulating = $&regulating
