@@ -11,6 +11,15 @@
 * extracted core at the run's tighter reltol. The first edge comes 30 us after the ramp's start.
 vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply supply vin 1
+
+* Step guard for the VIN ramp. The kit's PSP model has no Newton limiting, and on a long step
+* while the blocks turn on an iterate can run off to kilovolts, where the model returns NaN and
+* the run stops (design notes, NaN on the supply ramp). The guard's edges every 50 ns hold the
+* step near 10 ns for 20 us, through the ramp and the start-up after it, and trtol=1 keeps it
+* short wherever a node still moves, so the rest of the record takes steps of up to 100 ns.
+* The guard drives only its own resistor.
+vstep_guard step_guard 0 pulse(0 1 0 50n 50n 50n 200n 100)
+rstep_guard step_guard 0 1k
 xdut vin 0 vout vref trim3 trim2 trim1 trim0 murlo
 cload vout 0 {cload}
 
@@ -18,18 +27,26 @@ cload vout 0 {cload}
 xload vout load_set load
 vload load_set 0 pwl(0 100u 40u 100u 41u 10m 60u 10m 61u 0 80u 0 81u 10m 100u 10m 101u 100u 120u 100u 121u 1m 140u 1m)
 
-* The same regulator without the sink, on the same load, for sink_speedup.
+* The same regulator without the sink, on the same load, for sink_speedup. Only the 50 pF
+* case counts there, so the copy is left out at 0 pF, where it would double the run's time.
+.if (cload > 10e-12)
 rsupply_bare supply vin_bare 1
 rreference_bare reference vref_bare 10k noisy=0
 xbare vin_bare 0 vout_bare vref_bare trim3 trim2 trim1 trim0 murlo_no_sink
 cload_bare vout_bare 0 {cload}
 xload_bare vout_bare load_set load
+.endif
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
-save v(vout) v(vout_bare) @n.xdut.xloops.xsink.xmsink.nsg13_hv_nmos[ids]
-tran 2n 140u 0 20n
+option method=gear reltol=1e-4 trtol=1
+let with_copy = @cload[capacitance] > 10e-12
+if with_copy
+  save v(vout) v(vout_bare) @n.xdut.xloops.xsink.xmsink.nsg13_hv_nmos[ids]
+else
+  save v(vout) @n.xdut.xloops.xsink.xmsink.nsg13_hv_nmos[ids]
+end
+tran 2n 140u 0 100n
 let settled_ok = 1
 
 * each edge is judged in the 20 us after it, against the 2 us before it and the last 2 us
@@ -79,24 +96,30 @@ foreach edge 10 30 50 70
 end
 
 * the regulator without the sink, on the 10 to 0 mA edge
-let before = -1
-let final = -1
-let highest = -1
-meas tran before avg v(vout_bare) from=58u to=60u
-meas tran final avg v(vout_bare) from=78u to=80u
-meas tran highest max v(vout_bare) from=60u to=80u
-if before < 0 | final < 0 | highest < 0
-  echo "load_step: a measure of the regulator without the sink failed"
-  let settled_ok = 0
-end
-let band = 0.01 * final
-let deviation = abs(v(vout_bare) - final)
-let left_band = -1
-meas tran left_band when deviation=$&band cross=last from=60u to=80u
-let settle_bare = (left_band - 60e-6) * 1e6
-let rise_bare = 1000 * (highest - before)
-if final < before
-  let rise_bare = 1000 * (highest - final)
+if with_copy
+  let before = -1
+  let final = -1
+  let highest = -1
+  meas tran before avg v(vout_bare) from=58u to=60u
+  meas tran final avg v(vout_bare) from=78u to=80u
+  meas tran highest max v(vout_bare) from=60u to=80u
+  if before < 0 | final < 0 | highest < 0
+    echo "load_step: a measure of the regulator without the sink failed"
+    let settled_ok = 0
+  end
+  let band = 0.01 * final
+  let deviation = abs(v(vout_bare) - final)
+  let left_band = -1
+  meas tran left_band when deviation=$&band cross=last from=60u to=80u
+  if left_band < 0
+    echo "load_step: the settling of the regulator without the sink was not found"
+    let settled_ok = 0
+  end
+  let settle_bare = (left_band - 60e-6) * 1e6
+  let rise_bare = 1000 * (highest - before)
+  if final < before
+    let rise_bare = 1000 * (highest - final)
+  end
 end
 
 * sink current at the settled end of each level, 0.1, 10, 0 and 1 mA, and its peak
@@ -117,7 +140,7 @@ foreach level_end 40 60 80 120 140
 end
 let sink_peak = -1
 meas tran sink_peak max sink from=40u to=140u
-if left_band < 0 | sink_peak < 0
+if sink_peak < 0
   let settled_ok = 0
 end
 
@@ -134,11 +157,9 @@ if settled_ok > 0
   let sink_peak_ma = sink_peak * 1e3
   echo "sink_rest_ua = $&sink_rest_ua"
   echo "sink_peak_ma = $&sink_peak_ma"
-  echo "overshoot_no_sink_mv = $&rise_bare"
-  echo "settle_fall_zero_no_sink_us = $&settle_bare"
-
-  * only the 50 pF case counts, so the ratio is printed only with a load capacitor
-  if @cload[capacitance] > 10e-12 & $settle_30 > 0
+  if with_copy & $settle_30 > 0
+    echo "overshoot_no_sink_mv = $&rise_bare"
+    echo "settle_fall_zero_no_sink_us = $&settle_bare"
     let sink_speedup = settle_bare / $settle_30
     echo "sink_speedup = $&sink_speedup"
   end

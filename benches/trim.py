@@ -42,51 +42,52 @@ option temp=27
 op
 let trimmed_27 = v(vout)
 echo "trimmed_27_v = $&trimmed_27"
-* The 1 mA sweep comes first: its point at 1.8 V is the trimmed output at the corner
-* temperature, which a separate operating point would solve once more from scratch.
-option temp={temp}
-set first = 1
-foreach load 1m 100u 10m
-  destroy all
-  alter vload dc=$load
-  dc vsupply {sweep}
-  if $first = 1
-    let trimmed_hot = v(vout)[{at_1v8}]
-    echo "trimmed_corner_v = $&trimmed_hot"
-    set first = 0
-  end
-  let low = vecmin(v(vout))
-  let high = vecmax(v(vout))
-  echo "trimmed_low_$load = $&low"
-  echo "trimmed_high_$load = $&high"
-end
 
+option temp={temp}
+destroy all
+dc vload {loads} vsupply {sweep}
+{trimmed}
 alterparam bit3=1
 alterparam bit2=0
 alterparam bit1=0
 alterparam bit0=0
 reset
 option temp={temp}
-foreach load 100u 1m 10m
-  destroy all
-  alter vload dc=$load
-  dc vsupply {sweep}
-  let low = vecmin(v(vout))
-  let high = vecmax(v(vout))
-  echo "untrimmed_low_$load = $&low"
-  echo "untrimmed_high_$load = $&high"
-end
-.endc
+destroy all
+dc vload {loads} vsupply {sweep}
+{untrimmed}.endc
 .end
 """
 
-LOADS = ["100u", "1m", "10m"]
+# One sweep of the load inside the supply: only its first point is solved from scratch, the
+# rest from their neighbours, where a sweep for each load would start three times over. Its
+# steps of 0.9 mA pass through 0.1, 1 and 10 mA, the loads that are judged.
+LOAD_SWEEP = "100u 10m 900u"
+LOAD_POINTS = 12
+LOADS = {"100u": 0, "1m": 1, "10m": 11}
+SUPPLIES = 3
 
-# The same three supplies, swept up and then down. Each sweep starts with an operating point
-# of its own, and on the extracted core ngspice now and then finds none (Newton, gmin and
-# source stepping and its transient fallback all failing) at one of them. A sweep that starts
-# at 3.3 V begins from another point of the same circuit.
+# The same three supplies, swept up and, where that fails, down. A sweep solves its first point
+# from scratch, and on the extracted core ngspice now and then finds no operating point there
+# (Newton, gmin and source stepping and its transient fallback all failing). A sweep that
+# starts at 3.3 V begins from another point of the same circuit.
 SWEEPS = [("1.8 3.3 0.75", 0), ("3.3 1.8 -0.75", 2)]
+
+
+def picks(state):
+    """Echo lines for the judged points of a sweep, named STATE_LOAD_SUPPLYINDEX."""
+    lines = []
+    for load, column in LOADS.items():
+        for supply in range(SUPPLIES):
+            lines.append(f"let point = v(vout)[{column + LOAD_POINTS * supply}]")
+            lines.append(f'echo "{state}_{load}_{supply} = $&point"')
+    return "\n".join(lines) + "\n"
+
+
+def corner_pick(at_1v8):
+    """The trimmed output at 1.8 V and 1 mA, at the corner temperature."""
+    return (f"let trimmed_hot = v(vout)[{LOADS['1m'] + LOAD_POINTS * at_1v8}]\n"
+            'echo "trimmed_corner_v = $&trimmed_hot"\n')
 
 
 def main():
@@ -103,7 +104,9 @@ def main():
     for attempt, (sweep, at_1v8) in enumerate(SWEEPS):
         name = "check" if attempt == 0 else "check_down"
         try:
-            figures, _ = run(netlist + CHECK.format(temp=temp, sweep=sweep, at_1v8=at_1v8, **bits), folder, name)
+            deck = CHECK.format(temp=temp, sweep=sweep, loads=LOAD_SWEEP,
+                                trimmed=corner_pick(at_1v8) + picks("trimmed"), untrimmed=picks("untrimmed"), **bits)
+            figures, _ = run(netlist + deck, folder, name)
             break
         except SimulationError as error:
             if attempt == len(SWEEPS) - 1:
@@ -116,8 +119,8 @@ def main():
               "so they did not see one sample", file=sys.stderr)
         return 1
 
-    trimmed = require(figures, [f"trimmed_{side}_{load}" for side in ("low", "high") for load in LOADS])
-    untrimmed = require(figures, [f"untrimmed_{side}_{load}" for side in ("low", "high") for load in LOADS])
+    trimmed = require(figures, [f"trimmed_{load}_{supply}" for load in LOADS for supply in range(SUPPLIES)])
+    untrimmed = require(figures, [f"untrimmed_{load}_{supply}" for load in LOADS for supply in range(SUPPLIES)])
     print(f"code = {code}")
     print(f"reading_v = {reading:.6f}")
     print(f"error_mv = {worst_error_mv(trimmed):.3f}")
