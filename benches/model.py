@@ -39,13 +39,6 @@ cservo fb fbac 1
 vfbac fbac 0 dc 0 ac 0
 iprobe 0 gate dc 0 ac 0
 
-* AC holds on GATE and VOUT, open until the injection run
-rhold_gate gate hold_gate 1e15
-vhold_gate hold_gate hold_gate_cap dc 0 ac 0
-chold_gate hold_gate_cap 0 1
-rhold_out vout hold_out 1e15
-chold_out hold_out 0 1
-
 .control
 set num_threads=1
 op
@@ -57,7 +50,6 @@ let r_up = 1 / @n.xamp.xtop_o.nsg13_hv_pmos[gds]
 let gm_mirror = @n.xamp.xtop_m.nsg13_hv_pmos[gm]
 let c_mirror = @n.xamp.xtop_m.nsg13_hv_pmos[cgg] + @n.xamp.xtop_o.nsg13_hv_pmos[cgg] + @n.xamp.xcas_m.nsg13_hv_nmos[cdd]
 let c_x = @n.xamp.xcas_o.nsg13_hv_nmos[css] + @n.xamp.xm2.nsg13_hv_pmos[cdd] + @n.xamp.xsink_o.nsg13_hv_nmos[cdd]
-let c_fb = @n.xamp.xm1.nsg13_hv_pmos[cgg]
 let cc = @c.xamp.xcc.c1[capacitance]
 echo "vout_v = $&vout_v"
 echo "gate_v = $&gate_v"
@@ -65,7 +57,6 @@ echo "gm1 = $&gm1"
 echo "r_up = $&r_up"
 echo "gm_mirror = $&gm_mirror"
 echo "c_mirror = $&c_mirror"
-echo "c_fb_pair = $&c_fb"
 echo "cc = $&cc"
 echo "c_x = $&c_x"
 echo "gm_c = $&gm_c"
@@ -82,33 +73,11 @@ echo "sink_o_id = $&sink_o_id"
 echo "mirror_gm = $&mirror_gm"
 echo "mirror_id = $&mirror_id"
 
-* output resistance, GATE driven by a 1 A probe
+* X over GATE, GATE driven by a 1 A probe
 alter iprobe acmag=1
 ac lin 1 1m 1m
-let r_out = mag(v(gate))
 let x_follow = real(v(xamp.fold_o) / v(gate))
-echo "r_out = $&r_out"
 echo "x_follow = $&x_follow"
-alter iprobe acmag=0
-
-* GATE over VIN with FB held
-alter vin acmag=1
-ac lin 1 1m 1m
-let tracking = real(v(gate))
-echo "tracking = $&tracking"
-alter vin acmag=0
-
-* GATE's admittance, then GATE and VIN driven together, with VOUT held
-alter rhold_gate = 1m
-alter rhold_out = 1m
-alter vhold_gate acmag=1
-ac lin 1 {injection_frequency} {injection_frequency}
-let alone_im = imag(i(vhold_gate))
-echo "gate_alone_im = $&alone_im"
-alter vin acmag=1
-ac lin 1 {injection_frequency} {injection_frequency}
-let together_im = imag(i(vhold_gate))
-echo "gate_with_vin_im = $&together_im"
 .endc
 .end
 """
@@ -165,8 +134,6 @@ echo "sink_gd = $&sink_gd"
 echo "c_sink_drain = $&c_sink"
 echo "pass_current = $&pass_current"
 
-* FB driven from SENSE, then from VIN through the tree's gates
-{fb_runs}
 {admittance_runs}.endc
 .end
 """
@@ -181,21 +148,6 @@ echo "y_{drive}_{frequency}_gate_im = $&gate_im"
 """
 
 
-FB_RUN = """alter {source} acmag=1
-ac lin 1 {frequency} {frequency}
-let fb_re = real(v(fb))
-let fb_im = imag(v(fb))
-echo "fb_{name}_re = $&fb_re"
-echo "fb_{name}_im = $&fb_im"
-alter {source} acmag=0
-"""
-
-
-def fb_runs():
-    return "".join(FB_RUN.format(source=source, name=name, frequency=FB_FREQUENCY)
-                   for source, name in (("vsense", "sense"), ("vdivider_in", "vin")))
-
-
 def admittance_runs():
     """The pass's GATE, then its VOUT, driven at a low and a high frequency."""
     lines = []
@@ -204,6 +156,136 @@ def admittance_runs():
         lines += [ADMITTANCE_RUN.format(drive=drive, frequency=frequency) for frequency in ("1k", "1meg")]
         lines.append(f"alter vpass_{drive} acmag=0")
     return "\n".join(lines) + "\n"
+
+
+# the regulator on the row's netlist, SENSE held for AC by a DC servo from VOUT
+# The extracted core has each finger as a device of its own, and rshunt puts 1e10 ohm on each
+# device's internal gate node. The pair's 60 fingers so draw about 4 nA from FB through the
+# tree, whose switches conduct better as VIN rises, and FB follows VIN at DC. The amplifier
+# block has one device for the pair and sees a sixtieth of this. The core's wiring adds to
+# GATE's and FB's capacitances, so those are taken here too.
+CORE = """* model parameters: the regulator with SENSE held
+.include {header}
+{includes}
+.include {root}/benches/pins.sp
+.include {root}/benches/load.sp
+.include {root}/circuits/murlo.sp
+.param bit3=1 bit2=0 bit1=0 bit0=0
+
+vin vin 0 dc {{vdd}} ac 0
+xdut vin 0 vout vref trim3 trim2 trim1 trim0 gate gate sense murlo_loops
+xload vout load_set load
+vload load_set 0 {{iload}}
+lservo vout sense 1e12
+cservo sense sense_ac 1
+vsense_ac sense_ac 0 dc 0 ac 0
+iprobe 0 gate dc 0 ac 0
+
+* AC holds on GATE and VOUT, open until the admittance runs
+rhold_gate gate hold_gate 1e15
+vhold_gate hold_gate hold_gate_cap dc 0 ac 0
+chold_gate hold_gate_cap 0 1
+rhold_out vout hold_out 1e15
+chold_out hold_out 0 1
+
+.control
+set num_threads=1
+op
+let vout_v = v(vout)
+echo "core_vout_v = $&vout_v"
+{runs}.endc
+.end
+"""
+
+CORE_RUN = """alter {source} acmag=1
+ac lin 1 {frequency} {frequency}
+let probe = {probe}
+let fb = v(xdut.xcore.fb)
+let sense = v(sense)
+let value = real(probe)
+echo "{name}_{probe_name}_re = $&value"
+let value = imag(probe)
+echo "{name}_{probe_name}_im = $&value"
+let value = real(fb)
+echo "{name}_fb_re = $&value"
+let value = imag(fb)
+echo "{name}_fb_im = $&value"
+let value = real(sense)
+echo "{name}_sense_re = $&value"
+let value = imag(sense)
+echo "{name}_sense_im = $&value"
+alter {source} acmag=0
+"""
+
+# at 1 mHz, GATE's voltage read
+DC_DRIVES = (("dc_vin", "vin"), ("dc_sense", "vsense_ac"), ("dc_probe", "iprobe"))
+# GATE and VOUT held, the current into GATE's hold read
+HELD_DRIVES = (("gate_gate", "vhold_gate", INJECTION_FREQUENCY), ("gate_vin", "vin", INJECTION_FREQUENCY),
+               ("gate_sense", "vsense_ac", INJECTION_FREQUENCY), ("fb_vin", "vin", FB_FREQUENCY),
+               ("fb_sense", "vsense_ac", FB_FREQUENCY))
+
+
+def core_runs():
+    """At 1 mHz VIN, SENSE and a 1 A probe into GATE, then with GATE and VOUT held."""
+    runs = [CORE_RUN.format(source=source, name=name, frequency="1m", probe="v(gate)", probe_name="gate")
+            for name, source in DC_DRIVES]
+    runs.append("alter rhold_gate = 1m\nalter rhold_out = 1m\n")
+    runs += [CORE_RUN.format(source=source, name=name, frequency=frequency, probe="i(vhold_gate)",
+                             probe_name="current")
+             for name, source, frequency in HELD_DRIVES]
+    return "".join(runs)
+
+
+def core_names():
+    names = [f"{name}_{probe}_{part}" for name, _ in DC_DRIVES for probe in ("gate", "fb", "sense")
+             for part in ("re", "im")]
+    names += [f"{name}_{probe}_{part}" for name, _, _ in HELD_DRIVES for probe in ("current", "fb", "sense")
+              for part in ("re", "im")]
+    return ["core_vout_v"] + names
+
+
+def core_parameters(figures, pass_cgs, pass_cgd, c_ff, g_top):
+    """The loop parameters that the core's wiring and netlist bear on.
+
+    The servo holds SENSE through 160 ohm at 1 mHz against the string's 80 kohm, so SENSE's
+    share is taken out of each drive. FB follows VIN, and the pair turns that into current at
+    GATE, which the model adds from its own FB. So the pair's share is taken out of GATE's
+    admittances, and out of GATE over VIN for the tracking with FB held.
+    """
+    def value(name):
+        return complex(figures[f"{name}_re"], figures[f"{name}_im"])
+
+    def less_sense(name, probe, sense):
+        share = value(f"{sense}_{probe}") / value(f"{sense}_sense")
+        return value(f"{name}_{probe}") - share * value(f"{name}_sense")
+
+    # DC: GATE and FB per VIN with SENSE held, GATE per FB, and GATE's output resistance
+    gate_vin = less_sense("dc_vin", "gate", "dc_sense").real
+    fb_follow = less_sense("dc_vin", "fb", "dc_sense").real
+    gate_per_fb = (value("dc_sense_gate") / value("dc_sense_fb")).real
+    r_out = less_sense("dc_probe", "gate", "dc_sense").real
+
+    # GATE's admittances, less the pair's current from FB
+    omega = 2 * math.pi * INJECTION_FREQUENCY
+    pair = value("gate_sense_current") / value("gate_sense_fb")
+    alone = value("gate_gate_current") - pair * less_sense("gate_gate", "fb", "gate_sense")
+    from_vin = value("gate_vin_current") - pair * less_sense("gate_vin", "fb", "gate_sense")
+    c_gate = -alone.imag / omega - pass_cgs - pass_cgd
+
+    # FB: the admittance that SENSE drives through g_top and C_FF, and VIN's share of it
+    # This lumps the tree's resistance at FB, as the model does.
+    omega = 2 * math.pi * FB_FREQUENCY
+    admittance = (g_top + 1j * omega * c_ff) / (value("fb_sense_fb") / value("fb_sense_sense"))
+    c_fb_vin = (admittance * less_sense("fb_vin", "fb", "fb_sense")).imag / omega
+    return {
+        "tracking": gate_vin - gate_per_fb * fb_follow,
+        "fb_follow": fb_follow,
+        "r_out": r_out,
+        "c_gate": c_gate,
+        "c_vin_gate": from_vin.imag / (2 * math.pi * INJECTION_FREQUENCY) - pass_cgs,
+        "c_fb_vin": c_fb_vin,
+        "c_fb": admittance.imag / omega - c_ff - c_fb_vin,
+    }
 
 
 # the regulator on its transistors: PSRR, then Tian's outer loop gain at SENSE
@@ -262,9 +344,8 @@ def wire_loads():
     loads = {}
     for _, net, _, value in WIRES.findall((ROOT / "circuits" / "murlo.sp").read_text()):
         loads[net.upper()] = loads.get(net.upper(), 0.0) + parse_value(value)
-    for net in ("GATE", "GATE_PASS", "VOUT"):
-        if net not in loads:
-            raise SystemExit(f"model: no wire load on {net} in circuits/murlo.sp")
+    if "VOUT" not in loads:
+        raise SystemExit("model: no wire load on VOUT in circuits/murlo.sp")
     return loads
 
 
@@ -336,20 +417,17 @@ def main():
     c_load = parse_value(os.environ.get("SIGNOFF_CLOAD", "0"))
 
     # blocks
-    amplifier, _ = run(AMPLIFIER.format(header=header, root=ROOT, injection_frequency=INJECTION_FREQUENCY), folder,
-                       "amplifier")
-    names = ["vout_v", "gate_v", "gm1", "r_up", "gm_mirror", "c_mirror", "c_fb_pair",
-             "cc", "c_x", "r_out", "x_follow", "tracking", "gm_c", "gate_alone_im", "gate_with_vin_im", "sink_m_gm", "sink_m_id", "sink_o_gm", "sink_o_id",
-             "mirror_gm", "mirror_id"]
+    amplifier, _ = run(AMPLIFIER.format(header=header, root=ROOT), folder, "amplifier")
+    names = ["vout_v", "gate_v", "gm1", "r_up", "gm_mirror", "c_mirror", "cc", "c_x", "x_follow", "gm_c",
+             "sink_m_gm", "sink_m_id", "sink_o_gm", "sink_o_id", "mirror_gm", "mirror_id"]
     values = dict(zip(names, require(amplifier, names)))
     if abs(values["vout_v"] - 1.2) > 0.072:
         print(f"model: the amplifier block holds VOUT at {values['vout_v']:.3f} V, it is not regulating",
               file=sys.stderr)
         return 1
     parts, _ = run(PARTS.format(header=header, root=ROOT, gate_v=values["gate_v"], vout_v=values["vout_v"],
-                                fb_runs=fb_runs(), admittance_runs=admittance_runs()), folder, "parts")
-    part_names = ["beta", "r_string", "c_ff", "sink_cd", "sink_gd", "c_sink_drain", "pass_current",
-                  "fb_sense_re", "fb_sense_im", "fb_vin_re", "fb_vin_im"]
+                                admittance_runs=admittance_runs()), folder, "parts")
+    part_names = ["beta", "r_string", "c_ff", "sink_cd", "sink_gd", "c_sink_drain", "pass_current"]
     part_names += [f"y_{drive}_{frequency}_{item}" for drive in ("gate", "out") for frequency in ("1k", "1meg")
                    for item in ("out_re", "out_im", "gate_im")]
     parts = dict(zip(part_names, require(parts, part_names)))
@@ -359,26 +437,19 @@ def main():
         print(f"model: the pass carries {parts['pass_current'] * 1e3:.3f} mA at the amplifier's voltages, "
               f"not the load's {load * 1e3:.3f} mA", file=sys.stderr)
         return 1
-    r_dn = 1 / (1 / values["r_out"] - 1 / values["r_up"])
-
-    # FB from the two drives: (g_top + sC_FF)/fb_sense is FB's admittance, and VIN's share of it sC_in
-    omega = 2 * math.pi * FB_FREQUENCY
-    g_top = 1 / (parts["r_string"] * (1 - parts["beta"]))
-    admittance = (g_top + 1j * omega * parts["c_ff"]) / complex(parts["fb_sense_re"], parts["fb_sense_im"])
-    c_fb_vin = (admittance * complex(parts["fb_vin_re"], parts["fb_vin_im"])).imag / omega
-    # The divider's share comes out negative (about -0.17 pF), and only its sum with the pair's,
-    # about 0.28 pF, enters the model. We take it for two approximations, not checked apart: this
-    # admittance lumps the tree's resistance at FB, and the pair's gate counts in full though the
-    # tail follows half of FB.
-    c_fb_divider = admittance.imag / omega - parts["c_ff"] - c_fb_vin
-    wires = wire_loads()
     admittances = pass_admittances(parts)
+    g_top = 1 / (parts["r_string"] * (1 - parts["beta"]))
 
-    # the amplifier's own capacitance at GATE, and what VIN drives into GATE besides the pass
-    omega = 2 * math.pi * INJECTION_FREQUENCY
-    pass_gate = admittances["pass_cgs"] + admittances["pass_cgd"]
-    c_gate_amplifier = -values["gate_alone_im"] / omega - pass_gate
-    c_vin_gate = values["gate_with_vin_im"] / omega + c_gate_amplifier + admittances["pass_cgd"]
+    # the core on the row's netlist
+    includes = leaf_includes(ROOT, os.environ["SIGNOFF_NETLIST"])
+    core, _ = run(CORE.format(header=header, includes=includes, root=ROOT, runs=core_runs()), folder, "core")
+    core = dict(zip(core_names(), require(core, core_names())))
+    if abs(core["core_vout_v"] - 1.2) > 0.072:
+        print(f"model: the regulator holds VOUT at {core['core_vout_v']:.3f} V with SENSE on its servo, "
+              "it is not regulating", file=sys.stderr)
+        return 1
+    held = core_parameters(core, admittances["pass_cgs"], admittances["pass_cgd"], parts["c_ff"], g_top)
+    r_dn = 1 / (1 / held["r_out"] - 1 / values["r_up"])
     parameters = {
         "gm1": values["gm1"],
         "gm_c": values["gm_c"],
@@ -386,12 +457,13 @@ def main():
         "r_up": values["r_up"],
         "r_dn": r_dn,
         "x_follow": values["x_follow"],
-        "tracking": values["tracking"],
-        "c_vin_gate": c_vin_gate,
+        "tracking": held["tracking"],
+        "fb_follow": held["fb_follow"],
+        "c_vin_gate": held["c_vin_gate"],
         "gm_mirror": values["gm_mirror"],
         "c_mirror": values["c_mirror"],
         "cc": values["cc"],
-        "c_gate": c_gate_amplifier + wires["GATE"] + wires["GATE_PASS"],
+        "c_gate": held["c_gate"],
         "pass_gm": admittances["pass_gm"],
         "pass_gds": admittances["pass_gds"],
         "pass_cgs": admittances["pass_cgs"],
@@ -400,9 +472,9 @@ def main():
         "beta": parts["beta"],
         "r_string": parts["r_string"],
         "c_ff": parts["c_ff"],
-        "c_fb": values["c_fb_pair"] + c_fb_divider,
-        "c_fb_vin": c_fb_vin,
-        "c_out": wires["VOUT"] + parts["c_sink_drain"],
+        "c_fb": held["c_fb"],
+        "c_fb_vin": held["c_fb_vin"],
+        "c_out": wire_loads()["VOUT"] + parts["c_sink_drain"],
         "sink_cd": parts["sink_cd"],
         "sink_gd": parts["sink_gd"],
     }
@@ -411,7 +483,6 @@ def main():
     loop = read_parameters(path, c_load=c_load)
 
     # transistors
-    includes = leaf_includes(ROOT, os.environ["SIGNOFF_NETLIST"])
     regulator, _ = run(REGULATOR.format(header=header, includes=includes, root=ROOT, cload=c_load),
                        folder, "regulator")
     (vout,) = require(regulator, ["vout_v"])
@@ -442,8 +513,9 @@ def main():
     offsets = matching(values)
     print(f"offset_vout_sigma_mv = {offset_sigma(offsets) / loop.beta * 1e3:.3f}")
     print(f"offset_drift_cold_mv = {offset_drift(offsets, -40.0) / loop.beta * 1e3:.3f}")
-    model_100k = at_frequency(freq, modelled, 1e5)
-    print(f"psrr_100k_error_db = {agreement_db(model_100k, at_frequency(freq, measured, 1e5)):.3f}")
+    for label, target in (("1k", 1e3), ("100k", 1e5)):
+        error = agreement_db(at_frequency(freq, modelled, target), at_frequency(freq, measured, target))
+        print(f"psrr_{label}_error_db = {error:.3f}")
     return 0
 
 

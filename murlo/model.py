@@ -33,6 +33,7 @@ class Loop:
     r_dn: float           # output cascode looking down, ohm
     x_follow: float       # X over GATE at DC, FB held
     tracking: float       # GATE over VIN with FB held, at DC
+    fb_follow: float      # FB over VIN at DC, SENSE held
     c_vin_gate: float     # VIN into GATE above DC: the mirror's gate lags, the cascode bias follows
     gm_mirror: float      # diode of the top mirror, S
     c_mirror: float       # mirror gate node, F
@@ -101,6 +102,12 @@ def feedthrough(loop):
     return loop.tracking / r_out - 1 / loop.r_up
 
 
+def fb_follow_current(loop):
+    """Current into FB for 1 V of VIN at DC, chosen so that FB follows VIN by fb_follow with SENSE held."""
+    g_top, g_bottom = string_conductances(loop)
+    return loop.fb_follow * (g_top + g_bottom)
+
+
 def cascode_conductances(loop):
     """The output cascode's gds and the rest of X's conductance, from R_dn and how X follows GATE.
 
@@ -151,7 +158,7 @@ def node_matrix(loop, s, pair=None):
     if pair is None:
         injected[:, 0] = gm_p + loop.pass_gds + s * loop.pass_cdb
         injected[:, 1] = 1 / loop.r_up + feedthrough(loop) + s * (loop.pass_cgs + loop.c_vin_gate)
-        injected[:, 3] = s * loop.c_fb_vin
+        injected[:, 3] = fb_follow_current(loop) + s * loop.c_fb_vin
     else:
         injected[:, 1] = pair_gate * pair
         injected[:, 2] = pair_x * pair

@@ -9,7 +9,7 @@ from murlo.model import (Loop, Matching, ModelError, agreement_db, crossover_hz,
 
 # one pole at GATE: no Cc, no capacitance but GATE's, FB a plain resistive tap
 ONE_POLE = Loop(gm1=10e-6, gm_c=500e-6, c_x=0.0, r_up=10e6, r_dn=20e6, x_follow=0.01, tracking=0.5,
-                c_vin_gate=0.0, gm_mirror=30e-6, c_mirror=0.0, cc=0.0, c_gate=5e-12, pass_gm=50e-3,
+                fb_follow=0.0, c_vin_gate=0.0, gm_mirror=30e-6, c_mirror=0.0, cc=0.0, c_gate=5e-12, pass_gm=50e-3,
                 pass_gds=1e-3, pass_cgs=0.0, pass_cgd=0.0, pass_cdb=0.0, beta=0.5, r_string=80e3, c_ff=0.0,
                 c_fb=0.0, c_fb_vin=0.0, c_out=0.0, sink_cd=0.0, sink_gd=1e-6)
 
@@ -39,6 +39,29 @@ def test_twice_gm1_gains_6_db():
     doubled = dataclasses.replace(ONE_POLE, gm1=2 * ONE_POLE.gm1)
     gain = psrr_db(doubled, [1e3])[0] - psrr_db(ONE_POLE, [1e3])[0]
     assert gain == pytest.approx(20 * math.log10(2), abs=0.1)
+
+
+def test_tracking_at_1_khz():
+    # GATE's pole is at g_out/(2 pi C) = 1.5e-7/(2 pi 5 pF) = 4.77 kHz, so at 1 kHz
+    # g_out/(g_out + sC) = 1/(1 + 0.2094j) = 0.95798 - 0.20064j. The numerator
+    # gm + gds - gm tracking (0.95798 - 0.20064j) is 0.027051 + 0.005016j at 0.5 and
+    # 0.007891 + 0.009029j at 0.9, of magnitudes 0.027512 and 0.011991, 7.21 dB apart.
+    closer = dataclasses.replace(ONE_POLE, tracking=0.9)
+    gain = psrr_db(closer, [1e3])[0] - psrr_db(ONE_POLE, [1e3])[0]
+    assert gain == pytest.approx(7.21, abs=0.02)
+
+
+def test_fb_following_vin_acts_as_tracking():
+    # FB = beta VOUT + fb_follow VIN, and the pair turns fb_follow VIN into
+    # gm1 (2 + 0.5 through_cascode) fb_follow VIN at GATE, as tracking g_out VIN would be
+    g_x = 1 / (ONE_POLE.r_dn * ONE_POLE.x_follow)
+    g_ds = ONE_POLE.x_follow * (ONE_POLE.gm_c + g_x) / (1 - ONE_POLE.x_follow)
+    through_cascode = (ONE_POLE.gm_c + g_ds) / (ONE_POLE.gm_c + g_ds + g_x)
+    transconductance = ONE_POLE.gm1 * (2 + 0.5 * through_cascode)
+    g_out = 1 / ONE_POLE.r_up + 1 / ONE_POLE.r_dn
+    following = dataclasses.replace(ONE_POLE, fb_follow=0.4 * g_out / transconductance)
+    closer = dataclasses.replace(ONE_POLE, tracking=0.9)
+    assert psrr_db(following, [1e3])[0] == pytest.approx(psrr_db(closer, [1e3])[0], abs=0.01)
 
 
 def test_crossover_of_one_pole_loop():
