@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from murlo.figures import require  # noqa: E402
-from murlo.model import (Matching, agreement_db, crossover_hz, offset_drift, offset_sigma,  # noqa: E402
-                         pelgrom_sigma, psrr_db, read_parameters)
+from murlo.model import (Matching, ModelError, agreement_db, crossover_hz, lagging_capacitance,  # noqa: E402
+                         offset_drift, offset_sigma, pelgrom_sigma, psrr_db, read_parameters)
 from murlo.ngspice import leaf_includes, run  # noqa: E402
 
 # amplifier and pass at the load current, FB held for AC by a DC servo
@@ -259,18 +259,32 @@ def core_parameters(figures, pass_cgs, pass_cgd, c_ff, g_top):
         share = value(f"{sense}_{probe}") / value(f"{sense}_sense")
         return value(f"{name}_{probe}") - share * value(f"{name}_sense")
 
+    def less_pair(name, sense):
+        pair = value(f"{sense}_current") / value(f"{sense}_fb")
+        return value(f"{name}_current") - pair * less_sense(name, "fb", sense)
+
     # DC: GATE and FB per VIN with SENSE held, GATE per FB, and GATE's output resistance
     gate_vin = less_sense("dc_vin", "gate", "dc_sense").real
     fb_follow = less_sense("dc_vin", "fb", "dc_sense").real
     gate_per_fb = (value("dc_sense_gate") / value("dc_sense_fb")).real
+    tracking = gate_vin - gate_per_fb * fb_follow
     r_out = less_sense("dc_probe", "gate", "dc_sense").real
 
-    # GATE's admittances, less the pair's current from FB
+    # GATE's own capacitance, and VIN's current into GATE besides the pass and the DC feedthrough
     omega = 2 * math.pi * INJECTION_FREQUENCY
-    pair = value("gate_sense_current") / value("gate_sense_fb")
-    alone = value("gate_gate_current") - pair * less_sense("gate_gate", "fb", "gate_sense")
-    from_vin = value("gate_vin_current") - pair * less_sense("gate_vin", "fb", "gate_sense")
-    c_gate = -alone.imag / omega - pass_cgs - pass_cgd
+    c_gate = -less_pair("gate_gate", "gate_sense").imag / omega - pass_cgs - pass_cgd
+
+    def vin_into_gate(name, sense, frequency):
+        return frequency, less_pair(name, sense) - tracking / r_out - 2j * math.pi * frequency * pass_cgs
+
+    low = vin_into_gate("gate_vin", "gate_sense", INJECTION_FREQUENCY)
+    try:
+        c_vin_gate, c_vin_gate_lagging, tau_vin_gate = lagging_capacitance(
+            low, vin_into_gate("fb_vin", "fb_sense", FB_FREQUENCY))
+    except ModelError as error:
+        # Cc on the wrong side, for one, leaves no lag to fit, and the loop rows should judge that
+        print(f"model: {error}, taken as a plain capacitance at 100 kHz", file=sys.stderr)
+        c_vin_gate, c_vin_gate_lagging, tau_vin_gate = low[1].imag / omega, 0.0, 0.0
 
     # FB: the admittance that SENSE drives through g_top and C_FF, and VIN's share of it
     # This lumps the tree's resistance at FB, as the model does.
@@ -278,11 +292,13 @@ def core_parameters(figures, pass_cgs, pass_cgd, c_ff, g_top):
     admittance = (g_top + 1j * omega * c_ff) / (value("fb_sense_fb") / value("fb_sense_sense"))
     c_fb_vin = (admittance * less_sense("fb_vin", "fb", "fb_sense")).imag / omega
     return {
-        "tracking": gate_vin - gate_per_fb * fb_follow,
+        "tracking": tracking,
         "fb_follow": fb_follow,
         "r_out": r_out,
         "c_gate": c_gate,
-        "c_vin_gate": from_vin.imag / (2 * math.pi * INJECTION_FREQUENCY) - pass_cgs,
+        "c_vin_gate": c_vin_gate,
+        "c_vin_gate_lagging": c_vin_gate_lagging,
+        "tau_vin_gate": tau_vin_gate,
         "c_fb_vin": c_fb_vin,
         "c_fb": admittance.imag / omega - c_ff - c_fb_vin,
     }
@@ -460,6 +476,8 @@ def main():
         "tracking": held["tracking"],
         "fb_follow": held["fb_follow"],
         "c_vin_gate": held["c_vin_gate"],
+        "c_vin_gate_lagging": held["c_vin_gate_lagging"],
+        "tau_vin_gate": held["tau_vin_gate"],
         "gm_mirror": values["gm_mirror"],
         "c_mirror": values["c_mirror"],
         "cc": values["cc"],

@@ -35,6 +35,8 @@ class Loop:
     tracking: float       # GATE over VIN with FB held, at DC
     fb_follow: float      # FB over VIN at DC, SENSE held
     c_vin_gate: float     # VIN into GATE above DC: the mirror's gate lags, the cascode bias follows
+    c_vin_gate_lagging: float  # more of it, behind a pole
+    tau_vin_gate: float   # that pole, s
     gm_mirror: float      # diode of the top mirror, S
     c_mirror: float       # mirror gate node, F
     cc: float             # Cc, VOUT to X, F
@@ -108,6 +110,35 @@ def fb_follow_current(loop):
     return loop.fb_follow * (g_top + g_bottom)
 
 
+def lagging_capacitance(low, high):
+    """A capacitance and a further one behind a pole, C + C_lag/(1 + s tau), from two admittances.
+
+    low and high are (frequency, admittance) pairs. The imaginary parts give the capacitance at
+    each frequency, and the real part at the low one the lag. With x = omega_low tau and k the
+    frequency ratio, (C(low) - C(high))/(Re Y(low)/omega_low) = (k^2 - 1) x/(1 + k^2 x^2), a
+    quadratic in x. Of its two roots, the one that gives the real part at the high frequency
+    more closely is taken.
+    """
+    (f_low, y_low), (f_high, y_high) = low, high
+    omega_low, omega_high = 2 * math.pi * f_low, 2 * math.pi * f_high
+    c_low, c_high, q_low = y_low.imag / omega_low, y_high.imag / omega_high, y_low.real / omega_low
+    k = omega_high / omega_low
+    ratio = (c_low - c_high) / q_low if q_low > 0 else 0.0
+    discriminant = (k * k - 1) ** 2 - 4 * (ratio * k) ** 2
+    if ratio <= 0 or discriminant < 0:
+        raise ModelError(f"admittances {y_low:.4g} and {y_high:.4g} fit no capacitance behind a pole")
+    fits = []
+    for root in (1, -1):
+        x = ((k * k - 1) + root * math.sqrt(discriminant)) / (2 * ratio * k * k)
+        lagging = q_low * (1 + x * x) / x
+        tau = x / omega_low
+        steady = c_low - lagging / (1 + x * x)
+        predicted = 1j * omega_high * (steady + lagging / (1 + 1j * omega_high * tau))
+        fits.append((abs(predicted.real - y_high.real), steady, lagging, tau))
+    _, steady, lagging, tau = min(fits)
+    return steady, lagging, tau
+
+
 def cascode_conductances(loop):
     """The output cascode's gds and the rest of X's conductance, from R_dn and how X follows GATE.
 
@@ -157,7 +188,8 @@ def node_matrix(loop, s, pair=None):
     injected = np.zeros(s.shape + (4,), dtype=complex)
     if pair is None:
         injected[:, 0] = gm_p + loop.pass_gds + s * loop.pass_cdb
-        injected[:, 1] = 1 / loop.r_up + feedthrough(loop) + s * (loop.pass_cgs + loop.c_vin_gate)
+        injected[:, 1] = (1 / loop.r_up + feedthrough(loop) + s * (loop.pass_cgs + loop.c_vin_gate)
+                          + s * loop.c_vin_gate_lagging / (1 + s * loop.tau_vin_gate))
         injected[:, 3] = fb_follow_current(loop) + s * loop.c_fb_vin
     else:
         injected[:, 1] = pair_gate * pair

@@ -4,12 +4,13 @@ import math
 import numpy as np
 import pytest
 
-from murlo.model import (Loop, Matching, ModelError, agreement_db, crossover_hz, offset_drift, offset_parts,
-                         output_error, psrr_db, read_parameters)
+from murlo.model import (Loop, Matching, ModelError, agreement_db, crossover_hz, lagging_capacitance, offset_drift,
+                         offset_parts, output_error, psrr_db, read_parameters)
 
 # one pole at GATE: no Cc, no capacitance but GATE's, FB a plain resistive tap
 ONE_POLE = Loop(gm1=10e-6, gm_c=500e-6, c_x=0.0, r_up=10e6, r_dn=20e6, x_follow=0.01, tracking=0.5,
-                fb_follow=0.0, c_vin_gate=0.0, gm_mirror=30e-6, c_mirror=0.0, cc=0.0, c_gate=5e-12, pass_gm=50e-3,
+                fb_follow=0.0, c_vin_gate=0.0,
+                c_vin_gate_lagging=0.0, tau_vin_gate=0.0, gm_mirror=30e-6, c_mirror=0.0, cc=0.0, c_gate=5e-12, pass_gm=50e-3,
                 pass_gds=1e-3, pass_cgs=0.0, pass_cgd=0.0, pass_cdb=0.0, beta=0.5, r_string=80e3, c_ff=0.0,
                 c_fb=0.0, c_fb_vin=0.0, c_out=0.0, sink_cd=0.0, sink_gd=1e-6)
 
@@ -62,6 +63,23 @@ def test_fb_following_vin_acts_as_tracking():
     following = dataclasses.replace(ONE_POLE, fb_follow=0.4 * g_out / transconductance)
     closer = dataclasses.replace(ONE_POLE, tracking=0.9)
     assert psrr_db(following, [1e3])[0] == pytest.approx(psrr_db(closer, [1e3])[0], abs=0.01)
+
+
+def lagging(frequency, steady, lagging, tau):
+    s = 2j * math.pi * frequency
+    return frequency, s * steady + s * lagging / (1 + s * tau)
+
+
+@pytest.mark.parametrize("tau", [800e-9, 30e-9])
+def test_lagging_capacitance_read_back(tau):
+    # 0.3 pF and 0.23 pF behind a pole at 0.2 or 5.3 MHz, read at 100 kHz and 1 MHz
+    fit = lagging_capacitance(lagging(1e5, 0.3e-12, 0.23e-12, tau), lagging(1e6, 0.3e-12, 0.23e-12, tau))
+    assert fit == pytest.approx((0.3e-12, 0.23e-12, tau), rel=1e-6)
+
+
+def test_plain_capacitance_has_no_lag():
+    with pytest.raises(ModelError, match="no capacitance behind a pole"):
+        lagging_capacitance(lagging(1e5, 0.5e-12, 0.0, 0.0), lagging(1e6, 0.5e-12, 0.0, 0.0))
 
 
 def test_crossover_of_one_pole_loop():
