@@ -63,9 +63,10 @@ simulates the extracted core inside the schematic top level.
 
 `murlo/model.py` is a Python model (numpy) of the loop's small signals, of the amplifier's
 offset and of the output against trim code. The model bench (`benches/model.py`) takes its
-parameters at each corner from simulations of the blocks, then simulates the whole regulator on
-the extracted core and holds the model's PSRR at 100 kHz within 3 dB of the transistors
-(model_psrr_agreement) and its outer loop crossover within 20% (model_crossover_agreement).
+parameters at each corner from simulations of the blocks and of the core with SENSE held, then
+simulates the whole regulator on the extracted core and holds the model's PSRR at 100 kHz and
+at 1 kHz within 3 dB of the transistors (model_psrr_agreement, model_psrr_1k_agreement) and its
+outer loop crossover within 20% (model_crossover_agreement).
 The production trim picks its code from the same tap table (`murlo/trim.py`). The datasheet
 says where the model stops holding.
 

@@ -339,3 +339,69 @@ removes it afterwards; 30 pairs side by side then all passed, and the core's GDS
 before (KLayout's layout compare). The fault patches' line numbers in the layout script moved by 9.
 `.ci/run` on a clean clone at 6e29b2f, held to two cores, then caught all three faults, the two
 of the regulator built side by side, and gave the same values.csv as the earlier CI runs.
+
+## The model's PSRR below a few kHz
+
+Below a few kHz the model read 2.2 to 3.4 dB under the extracted core, flat from 10 Hz to
+1 kHz, while on the schematic it was within 0.3 dB (64.67 against 64.52 dB at 1 kHz, tt). The
+model took the tracking of GATE from the amplifier block with FB held, and that reading was
+right: the regulator on the extracted core with SENSE held by a DC servo gives 0.968 at tt with
+FB's share taken out, against 0.966 from the block. What the block misses is that the closed
+loop does not hold FB. On the extracted core FB follows VIN at DC by 8.7e-5 with SENSE held, on
+the schematic by 6.3e-6 (scratch runs of the bench's core deck, tt). The amplifier's DC gain of
+182 from FB to GATE turns this into 0.016 more tracking, and the rejection, which goes with
+1 + gds/gm of the pass less the tracking, gains about 3 dB.
+
+FB follows VIN because of the simulator's shunt. `rshunt=1e10` puts a conductance on every node,
+the internal gate node of each device included, and the extracted core has each of the pair's
+60 fingers as a device of its own. So FB feeds 61 shunts, 3.6 nA at tt, through the tree, whose
+switches conduct better as VIN rises. The schematic's pair is one device and feeds one. In
+scratch copies with `rshunt=1e14` the extracted core and the schematic both track by 0.961 and
+give 64.2 dB at 10 Hz, and the psrr figure at 1 kHz on the extracted core falls from 67.5 to
+64.0 dB (tt, 10 mA). The psrr_1k row therefore reads about 3.5 dB high on the extracted core,
+and the shunt is not as neutral for this figure as Runs outside CI (The shunt conductance)
+found for the figures it reached.
+
+The model now follows the transistors as they are simulated. The bench runs the regulator on
+the row's netlist with SENSE held and takes from it what the core's netlist bears on: how FB
+follows VIN at DC (a new parameter, a current into FB), the tracking with FB held, GATE's output
+resistance, and GATE's and FB's capacitances. The core's wiring adds about 0.1 pF to GATE and
+0.18 pF from VIN to GATE at 100 kHz, and FB's coupling to VIN grows from 71 to 116 fF (tt).
+With these alone the model was within 1.25 dB up to 100 kHz, but it read 3.1 to 5.0 dB high
+at the crossover (the model bench at the five corners, extracted core, run of 2026-12-25 at
+commit 47da67c).
+VIN's current into GATE besides the pass does not grow with frequency as a capacitor does: about
+0.23 pF of it falls away above 0.18 to 0.24 MHz at every corner. The model takes this part as a
+capacitance behind a pole, fitted from GATE's admittance at 100 kHz and 1 MHz. With the
+injection read from the transistors at every frequency, the model agrees within 1 dB from
+10 kHz to 0.6 MHz (tt, a scratch run of the core deck over frequency), so the model's other
+parts hold there. We have not traced the node that
+this part passes through. The amplifier block still gives the devices' parameters (gm1, gm_c,
+R_up, the mirror, Cc, X's capacitance and how X follows GATE).
+
+The table gives the model bench at the five corners, 10 mA, 1.8 V and 0 pF, on the extracted
+core: before, the run of 2026-12-25 at commit 50c42b2, and after, the run of the same day at
+commit c0c4615. At 50 pF the PSRR figures are the same to 0.01 dB and the crossover errors
+within 0.05%.
+
+| Corner | 1 kHz, transistors | 1 kHz, model before / after | 100 kHz error before / after | crossover error before / after |
+|---|---|---|---|---|
+| tt | 67.48 dB | 64.67 / 68.39 dB | 1.35 / 0.16 dB | 2.9 / 2.6% |
+| slow_cold | 68.23 dB | 65.42 / 69.16 dB | 0.90 / 0.20 dB | 0.3 / 0.1% |
+| fast_hot | 65.98 dB | 63.79 / 66.91 dB | 1.58 / 0.21 dB | 6.7 / 6.3% |
+| slow_cold_bcs | 68.93 dB | 65.60 / 69.78 dB | 1.64 / 0.10 dB | 3.0 / 3.3% |
+| fast_hot_1v8 | 65.79 dB | 63.52 / 66.68 dB | 1.12 / 0.18 dB | 7.6 / 7.3% |
+
+From 1 kHz to the crossover the model's error now lies between -0.05 and +1.84 dB, where it
+lay between -3.33 and +3.31 dB, and at 1 MHz it reads 1.2 to 2.0 dB high, where it read 2.5 to
+3.4 dB high (same runs). Below 1 kHz the model reads about 1 to 1.25 dB high. The extracted core's
+DC gain from FB to GATE is 7% under the model's (182 against 197 at tt), because the pair's
+current reaches GATE as 2.31 times the block's gm1 rather than 2.49. A gm1 scaled to that gain
+brings the model within 0.1 dB at 10 Hz, but lowers its crossover by 7% and its mid-band by
+0.7 dB (the tt and slow_cold_bcs runs above, recomputed), so the model keeps the device's gm1.
+
+At the lighter loads of the datasheet's PSRR plot (tt, 50 pF, 1.8 V) the model read 6.1 dB
+under the extracted core at 1 kHz with 0.1 mA and 6.9 dB with 1 mA (the psrr run of `make
+datasheet` of 2026-12-25). It now reads 0.67 dB under and 0.16 dB under, and within 0.9 dB from
+1 kHz to the crossover, while at 10 Hz it is 2.8 dB under and 2.2 dB over (model bench at tt,
+extracted core, run of 2026-12-25 at commit c0c4615).
