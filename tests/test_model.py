@@ -9,10 +9,10 @@ from murlo.model import (Loop, Matching, ModelError, agreement_db, crossover_hz,
 
 # one pole at GATE: no Cc, no capacitance but GATE's, FB a plain resistive tap
 ONE_POLE = Loop(gm1=10e-6, gm_c=500e-6, c_x=0.0, r_up=10e6, r_dn=20e6, x_follow=0.01, tracking=0.5,
-                fb_follow=0.0, c_vin_gate=0.0,
-                c_vin_gate_lagging=0.0, tau_vin_gate=0.0, gm_mirror=30e-6, c_mirror=0.0, cc=0.0, c_gate=5e-12, pass_gm=50e-3,
-                pass_gds=1e-3, pass_cgs=0.0, pass_cgd=0.0, pass_cdb=0.0, beta=0.5, r_string=80e3, c_ff=0.0,
-                c_fb=0.0, c_fb_vin=0.0, c_out=0.0, sink_cd=0.0, sink_gd=1e-6)
+                fb_follow=0.0, c_vin_gate=0.0, c_vin_gate_lagging=0.0, tau_vin_gate=0.0, gm_mirror=30e-6,
+                c_mirror=0.0, cc=0.0, c_gate=5e-12, pass_gm=50e-3, pass_gds=1e-3, pass_cgs=0.0, pass_cgd=0.0,
+                pass_cdb=0.0, beta=0.5, r_string=80e3, c_ff=0.0, c_fb=0.0, c_fb_vin=0.0, c_out=0.0, sink_cd=0.0,
+                sink_gd=1e-6)
 
 
 def one_pole_psrr_db(loop, freq):
