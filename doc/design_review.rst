@@ -8,7 +8,9 @@ the test or run that covers it. Figures in R1 to R8, S1 and S2 come from the CI 
 2026-12-24 on the schematic unless marked otherwise. Figures in R9 to R13 come from the last CI
 sign-off run of 2026-12-25 with the core extracted from its layout (pass and sink schematic),
 unless marked otherwise. The runs outside CI are listed with their commands in
-``doc/crossings.md``.
+``doc/crossings.md``. Later rounds on the noise, the power-down mode, the drawn macro and fast
+load edges added R14 to R27. None of them is built yet, so their last column names the row or
+run that will cover each one once its part lands.
 
 .. list-table::
    :header-rows: 1
@@ -153,3 +155,109 @@ unless marked otherwise. The runs outside CI are listed with their commands in
        (design notes, the rejection budget row). The model of the loop's PSRR, which takes
        the tracking of GATE from the amplifier block, agrees with the transistors at 100 kHz
        within 3 dB at every corner (model_psrr_agreement).
+   * - R14
+     - tt and fast_hot_1v8, 10 mA, 1.8 V: every fold and mirror device's noise reaches the
+       output through the pair's Gm, which the no-load loop holds down, so area alone stops
+       near 150 uVrms.
+     - the stretch row is missed until the loops are rebalanced
+     - larger fold sinks and mirror for their flicker, the mirror's pole kept three times above
+       the outer crossover, and gm1 raised with both loops rebalanced so that the no-load and
+       the 10 mA, 50 pF margins stay at 48 deg or more.
+     - not built yet: output_noise at every corner with the noise bench's share of the fold and
+       mirror devices, phase_margin and phase_margin_no_load.
+   * - R15
+     - every corner, EN rising at 0.1 mA: the sink's rate detector trips on the wake-up and the
+       GATE qualifier cancels little of its drive, so the sink pulls about 2.7 mA against the
+       start-up.
+     - risks wake_up and wake_overshoot
+     - the sink blanked from OFF until the output first reaches regulation, its drive held at
+       VSS and its timer held disarmed, with the sink's peak current printed.
+     - not built yet: own rows wake_up and wake_overshoot.
+   * - R16
+     - 10 mA, the pass drawn with 50 um fingers: each 0.16 um Metal1 strip carries about 3.1
+       mA/um against 1 mA/um, unseen by DRC and by a capacitance-only extraction.
+     - breaks the kit's current-density rule unseen
+     - the pass stays about 200 fingers of 10 um, or every strip is strapped on Metal2, and our
+       own rule script measures the current density at 10 mA.
+     - not built yet: the rule script's current-density row on the drawn pass and macro.
+   * - R17
+     - 10 mA after a 1 mA trim, on the drawn macro: a rail between the VOUT pin and the SENSE
+       tap adds about 9 mV to the trimmed error.
+     - breaks vout_trimmed on silicon while every row passes
+     - SENSE and CC leave the VOUT pin as their own lines, the tap-to-pin resistance budgeted
+       at 0.1 ohm and the VIN and VOUT rails at 2 ohm, estimated from the drawn rails.
+     - not built yet: own rows on the two estimates, and the macro's row, the output change
+       from 1 to 10 mA at tt.
+   * - R18
+     - the macro's LVS: the top level holds wire capacitors and the split GATE and SENSE nets
+       of the loop bench, which the drawn macro has not.
+     - the macro's LVS cannot match
+     - circuits/murlo.sp becomes the plain connection of core, pass and sink, and the wire
+       loads and split nets move to a top level on the bench side.
+     - not built yet: the macro's LVS.
+   * - R19
+     - fast_hot_1v8, 10 mA: the stretch needs gm1 about 2.4 to 3.1 times the present value,
+       which the plain options pay for with Iq near 70 uA or a loaded margin near 40 deg.
+     - the stretch row stays missed in this compensation
+     - each candidate costed on paper for Iq and both margins before it is simulated, and the
+       bound of 150 uVrms at every corner held with both margins at 48 deg and Iq at 60 uA.
+     - not built yet: output_noise, quiescent_current, phase_margin and phase_margin_no_load at
+       every corner.
+   * - R20
+     - 10 mA, 1.8 V, 2 uA tail: the noise trials scaled the mirror so far that its pole fell
+       near 2.4 MHz against the 11.4 MHz that the rule asks.
+     - margin, and the trial figures flatter the mirror
+     - every noise trial holds the mirror-pole rule, and the amplifier bench prints the mirror
+       node's pole.
+     - not built yet: the loop rows at every corner and the amplifier bench's mirror pole.
+   * - R21
+     - any corner, 10 mA after a 1 mA trim: SENSE tapped along the rail is seen by no row,
+       since extraction joins VOUT, SENSE and CC into one node.
+     - breaks vout_trimmed on silicon while every row passes
+     - the bench-side top level holds the drawn tap-to-pin and pass-to-tap estimates as
+       resistors, and our own rule script counts the via cuts on every load path.
+     - not built yet: the two estimate rows, and vout_trimmed and dropout with the resistors in
+       place.
+   * - R22
+     - every corner, 0.1 mA, 50 pF, wake-up: a ready flag at VREF releases the blank into a
+       tripped detector, or on some dies never.
+     - breaks overshoot on part of the silicon, risks wake_up
+     - the flag set at VREF less about 20 mV, and the blank released only after the detector
+       has stayed quiet for about 1 us.
+     - not built yet: wake_up, wake_overshoot and release_after_wake, the last on mismatch
+       samples at tt.
+   * - R23
+     - slow_cold, 1.8 V, wake-up: fold sinks six times larger add about 9 pC of gate charge on
+       NB, which a wake-up restarts from VSS.
+     - risks wake_up at slow_cold
+     - the wake-up budget counts NB's charge and the start-up kick is sized for it.
+     - not built yet: wake_up at slow_cold and the bias settling time that the wake-up bench
+       prints.
+   * - R24
+     - tt, 1.8 V, 10 to 0.1 mA in 100 ns: the replica qualifier lets the sink start only once
+       VOUT is already about 0.27 V up.
+     - breaks fast_release_overshoot
+     - the fast drive enabled on the output's level (FB about 25 mV above VREF), with the
+       replica kept for the hold only.
+     - not built yet: fast_release_overshoot at every corner, and the locked undershoot and
+       settling rows.
+   * - R25
+     - tt, 1.8 V, 0 pF, 1 to 0.1 mA: a sink that goes to its full current on every trip pulls
+       the output into an undershoot and rings with the loop.
+     - breaks function on small releases, risks settling_fall and the loop
+     - the sink's current bounded by the surplus, and the steal's slope kept near 2.
+     - not built yet: fast_release_undershoot, fast_release_settling and phase_margin_sink_on.
+   * - R26
+     - fast_hot, 3.3 V, VIN from 0 in 1 us: once power-down blanks the sink until the ready
+       flag, nothing holds the ramp's overshoot.
+     - breaks fast_ramp_overshoot once power-down lands
+     - a soft start that limits the pass's current until the ready flag is set.
+     - not built yet: fast_ramp_overshoot at every corner, run with the blanking in place.
+   * - R27
+     - the fast-edge rows on the extracted core: thirty runs at a 5 ns step are about 300
+       CPU-minutes, 38 minutes on 8 cores.
+     - breaks the CI aim
+     - records of about 20 us, a coarse maximum step checked once against a 1 ns run, and the
+       new benches held to 5 minutes of CI on 8 cores.
+     - not built yet: the CI time that the README records. The CI time was first cut so that
+       this work fits (design notes, Bench times).
