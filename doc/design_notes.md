@@ -176,6 +176,10 @@ tolerances (trtol, chgtol, vntol) cured one case and not the other. The ramped b
 (startup, bias_startup, quiescent) now give the reference 1 pF of decoupling at the pin, as a
 reference output has; 0.3 pF was not enough in the bias_startup case. Both cases then run.
 
+This diagnosis was wrong. The node named by ngspice is only the first of its list, and the cause
+was a NaN from the kit's MOS model (NaN on the supply ramp, below). The 1 pF capacitors are
+gone again.
+
 ## Rejection budget against the measured rejection
 
 The plan's budget for the rejection at 1 kHz, beta 2.5 gm1 R_dn, reads 46.7 dB at tt while the
@@ -274,9 +278,8 @@ CI), while the same case at 50 pF did, though the capacitor plays no part at DC.
 
 On the schematic, `make schematic` of 2026-12-25 lost 5 of the 10 bias_startup runs and 1 of
 the 40 start-up runs to "timestep too small" at vref during the VIN ramp, at steps of 1 us and
-20 ns; on the extracted core the CI run gave all of them. The bench's reference is an ideal
-0.6 V behind 10 kohm with 1 pF, and the node stalls where the pair's channel forms. This is not
-mended yet.
+20 ns; on the extracted core the CI run gave all of them. The cause and the mend are in NaN on
+the supply ramp, below.
 
 ## The model's PSRR at 100 kHz
 
@@ -339,6 +342,64 @@ removes it afterwards; 30 pairs side by side then all passed, and the core's GDS
 before (KLayout's layout compare). The fault patches' line numbers in the layout script moved by 9.
 `.ci/run` on a clean clone at 6e29b2f, held to two cores, then caught all three faults, the two
 of the regulator built side by side, and gave the same values.csv as the earlier CI runs.
+
+## NaN on the supply ramp
+
+`make schematic` left 5 of the 10 bias_startup runs and 1 of the 40 start-up runs without a
+figure. ngspice stopped with "Timestep too small ... trouble with node vref" while VIN was still
+ramping, 0.27 to 0.40 ms into the 1 ms ramp and 6.1 us into the 10 us one. We took the
+bias_startup run at tt, 1.8 V apart by hand (scratch copies of its deck, 2026-12-25):
+
+- With `set ngdebug` ngspice reports "non-convergence, node vref is nan", so the solution holds
+  a NaN. vref is only the first node of the circuit's list. With VREF fed through 1 ohm in
+  place of 10 kohm the run still stopped and still named vref.
+- With floating-point traps armed from the transient onward (ngspice under a debugger), the
+  first invalid operation is the logarithm of a negative number inside the kit's PSP model
+  (psp103.osdi), while it evaluates xm7 of the bias.
+- The node voltages handed to that evaluation are far from any real state: 3.2 kV on a trim
+  buffer node and hundreds of volts on PB, ncas and the sink's drive. A Newton iteration on a
+  1 us step had wandered for 100 iterations while the bias was turning on (VIN near 0.72 V).
+  When the step was cut, the next attempt started from that last iterate, not from the last
+  accepted point. The compiled PSP model has no limiting of its terminal voltages to pull such
+  an iterate back, and once a NaN is in, every smaller step starts from it.
+
+So the failure hangs on the step sequence, not on the circuit. Changing the load resistor by
+0.1% or adding 1 fF on VOUT made the same run pass, and the 1 pF at VREF of the entry above had
+only moved the failure about. Tighter pivoting (pivrel 0.1), KLU, 40 Newton iterations and
+1 fF on every node (cshunt) left 5 or 6 of the 10 runs stopped. Shorter steps while the blocks
+turn on helped (schematic, every run of the bench at the five corners, scratch runs of
+2026-12-25 with eight runs at once; the last row of each bench and the two guard rows are
+without the 1 pF at VREF):
+
+| Bench | Time steps | Runs stopped | Sum of run times |
+|---|---|---|---|
+| bias_startup | at most 1 us (as landed) | 5 of 10 | 27 s |
+| bias_startup | at most 0.5 us | 1 of 10 | |
+| bias_startup | at most 0.25 us | 0 of 10 | |
+| bias_startup | at most 1 us, trtol=1 | 0 of 10 | 41 s |
+| startup | at most 20 ns (as landed) | 1 of 40 | 306 s |
+| startup | at most 50 ns | 6 of 40 | 151 s |
+| startup | at most 100 ns | 6 of 40 | 135 s |
+| startup | at most 10 ns | 0 of 40 | 563 s |
+| startup | at most 100 ns, trtol=1 | 3 of 40 | 168 s |
+| startup | guard for 10 us, then at most 100 ns, trtol=1 | 0 of 40 | 222 s |
+| startup | guard for 20 us, then at most 100 ns, trtol=1 | 0 of 40 | 245 s |
+
+The guard is a pulse source with edges every 50 ns that drives only its own resistor. ngspice
+cuts its step at each edge, which holds the step near 10 ns while the guard runs. With the guard
+stopping at the end of the 10 us ramp, the quiescent bench at tt, -40 C, 3.3 V stopped at
+10.26 us on the extracted core, while the regulator was still starting, so the guard now runs
+for 20 us. The ramped benches (startup, quiescent, load_step, and startup_wave of the
+datasheet) carry it, with trtol=1 and steps of at most 100 ns after it, where 20 ns were used
+before. bias_startup, whose ramp lasts 1 ms, takes trtol=1 alone. The 1 pF at VREF is gone
+from every bench. Over the 40 start-up runs the settling time moved by 5 ns at most (9.347
+against 9.352 us, fast_hot_1v8, 0 pF, 0.1 mA, 3.3 V).
+
+This lowers the odds; it does not remove the fault, which lies in the model's missing limiting
+and in ngspice restarting from a failed iterate. The smallest deck we found that shows it is
+the bias and the divider alone on the 1 ms ramp with steps of up to 2 us (the bench nan_ramp of
+`runs/crossings.toml`), which stops at 0.27 ms at tt, while 1.5 and 3 us steps pass. It stands in
+the pending list as a tool row.
 
 ## The model's PSRR below a few kHz
 
