@@ -31,16 +31,21 @@ $(BENCHES): venv $(GDS)
 	$(RUN) $(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out build/sim/$@
 
 # every bench at tt, then the results table
+# signoff sim exits non-zero while a row is missed, and a missed row is a result here, so the
+# table is printed whatever, and only a row without a figure fails the target.
+NO_FIGURE = | not measured |
 results: venv $(GDS)
-	$(RUN) $(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --out build/results
+	-$(RUN) $(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --out build/results
 	cat build/results/spec/table.md
+	@! grep -q '$(NO_FIGURE)' build/results/spec/table.md || { echo "results: a row has no figure, see build/results"; exit 1; }
 
 # every bench at every corner on the schematic, for the README's schematic column
 CORNERS := tt,slow_cold,fast_hot,slow_cold_bcs,fast_hot_1v8
 schematic: venv
-	$(RUN) $(SIGNOFF) sim $(CONFIG) $(filter-out trim,$(BENCHES)) --schematic --corner $(CORNERS) --out build/schematic
-	$(RUN) $(SIGNOFF) sim $(CONFIG) trim --schematic --samples 30 --corner tt,slow_cold,fast_hot --out build/schematic_trim
+	-$(RUN) $(SIGNOFF) sim $(CONFIG) $(filter-out trim,$(BENCHES)) --schematic --corner $(CORNERS) --out build/schematic
+	-$(RUN) $(SIGNOFF) sim $(CONFIG) trim --schematic --samples 30 --corner tt,slow_cold,fast_hot --out build/schematic_trim
 	cat build/schematic/spec/table.md build/schematic_trim/spec/table.md
+	@! grep -q '$(NO_FIGURE)' build/schematic/spec/table.md build/schematic_trim/spec/table.md || { echo "schematic: a row has no figure, see build/schematic"; exit 1; }
 
 # the core's GDS and its PNG
 layout: venv
