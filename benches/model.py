@@ -158,6 +158,15 @@ def admittance_runs():
     return "\n".join(lines) + "\n"
 
 
+# the top level with the benches' pins and load, on the row's netlist
+TOP = """.include {header}
+{includes}
+.include {root}/benches/pins.sp
+.include {root}/benches/load.sp
+.include {root}/circuits/murlo.sp
+.param bit3=1 bit2=0 bit1=0 bit0=0
+"""
+
 # the regulator on the row's netlist, SENSE held for AC by a DC servo from VOUT
 # The extracted core has each finger as a device of its own, and rshunt puts 1e10 ohm on each
 # device's internal gate node. The pair's 60 fingers so draw about 4 nA from FB through the
@@ -165,13 +174,7 @@ def admittance_runs():
 # block has one device for the pair and sees a sixtieth of this. The core's wiring adds to
 # GATE's and FB's capacitances, so those are taken here too.
 CORE = """* model parameters: the regulator with SENSE held
-.include {header}
-{includes}
-.include {root}/benches/pins.sp
-.include {root}/benches/load.sp
-.include {root}/circuits/murlo.sp
-.param bit3=1 bit2=0 bit1=0 bit0=0
-
+""" + TOP + """
 vin vin 0 dc {{vdd}} ac 0
 xdut vin 0 vout vref trim3 trim2 trim1 trim0 gate gate sense murlo_loops
 xload vout load_set load
@@ -306,13 +309,7 @@ def core_parameters(figures, pass_cgs, pass_cgd, c_ff, g_top):
 
 # the regulator on its transistors: PSRR, then Tian's outer loop gain at SENSE
 REGULATOR = """* model check: the regulator's transistors
-.include {header}
-{includes}
-.include {root}/benches/pins.sp
-.include {root}/benches/load.sp
-.include {root}/circuits/murlo.sp
-.param bit3=1 bit2=0 bit1=0 bit0=0
-
+""" + TOP + """
 vsupply supply 0 dc {{vdd}} ac 0
 rsupply supply vin 1
 xdut vin 0 vout vref trim3 trim2 trim1 trim0 gate gate sense murlo_loops
