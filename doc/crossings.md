@@ -54,3 +54,20 @@ startup, bias_startup, noise and trim benches were not reached or not finished w
 
 The option moves the untrimmed error by 0.4 mV and the margins by 0.4 deg at most, in the cases
 that ran.
+
+The figures that this run did not reach are not all as neutral. On the extracted core each of
+the input pair's 60 fingers is a device of its own, and the option puts a shunt on each one's
+internal gate node, so FB feeds 61 of them, about 3.6 nA at tt, through the tree. FB then follows
+VIN at DC, and psrr_1k reads about 3.5 dB high: 67.5 dB with the option and 64.0 dB with
+`rshunt=1e14` (tt, 10 mA, scratch copies of the model bench's decks, 2026-12-25; design notes,
+The model's PSRR below a few kHz). The row's limit is 46 dB.
+
+## The smallest deck of the ramp fault
+
+`runs/crossings.toml` also holds the bench `nan_ramp`: the bias and the divider alone on the
+1 ms VIN ramp with steps of up to 2 us and the default trtol (design notes, NaN on the supply
+ramp). `make crossings` does not run it, since it is kept because it fails.
+
+| Case | Command | Result (schematic blocks) |
+|---|---|---|
+| tt, 1.8 V | `signoff sim runs/crossings.toml nan_ramp --schematic --corner tt` | stops with "Timestep too small" at 0.271 ms, naming xbias.n2 (run of 2026-12-25) |
