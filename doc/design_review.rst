@@ -153,8 +153,9 @@ run that will cover each one once its part lands.
        the design notes. A 2 uA tail, longer cascodes and longer fold sinks were tried on the
        schematic; none reaches 56 dB at fast_hot, and the first two cost stability margin
        (design notes, the rejection budget row). The model of the loop's PSRR, which takes
-       the tracking of GATE from the amplifier block, agrees with the transistors at 100 kHz
-       within 3 dB at every corner (model_psrr_agreement).
+       the tracking of GATE from the regulator on the row's netlist with SENSE held, agrees
+       with the transistors within 3 dB at 100 kHz and at 1 kHz at every corner
+       (model_psrr_agreement, model_psrr_1k_agreement).
    * - R14
      - tt and fast_hot_1v8, 10 mA, 1.8 V: every fold and mirror device's noise reaches the
        output through the pair's Gm, which the no-load loop holds down, so area alone stops
