@@ -103,13 +103,14 @@ line prints N/A.
 Both columns hold the worst figure over the five corners (tt; slow_cold, ss at -40 C; fast_hot,
 ff at 85 C and 3.3 V; slow_cold_bcs; fast_hot_1v8) and over the row's load, supply,
 capacitance and mismatch cases, with the corner where it falls. The extracted column comes from
-the last CI sign-off run of 2026-12-25 at commit 48f7960 (`.ci/run` on a clean clone, 20
-minutes on 8 cores, which runs `signoff run signoff/murlo.toml` with the core extracted from
-its layout, pass and sink schematic). The schematic column comes from `make schematic` on the
-same day, which runs the same benches with every cell schematic (trim on 30 samples at its
-three corners), and for the two model rows from the model bench on the schematic that day. The
-block benches (amp, bias, divider) always simulate their block's schematic. The [datasheet](doc/datasheet.md) holds the same table with the rows of the drawn core, the curves, and what
-is not covered.
+the CI run of 2026-12-25 at commit 61ebbbb (`.ci/run` on a clean clone with an empty HOME, 15.6
+minutes on 8 cores with nothing else running), which runs `signoff run signoff/murlo.toml` with
+the core extracted from its layout, pass and sink schematic. The schematic column comes from the
+runs of `make schematic` on the same day at the same benches, which run every cell schematic
+(trim on 30 samples at its three corners); its model bench ran as one more command of the same
+form. Every schematic run gave its figure. The block benches (amp, bias, divider) always
+simulate their block's schematic. The [datasheet](doc/datasheet.md) holds the same table with
+the rows of the drawn core, the curves, and what is not covered.
 
 | Row | Limit | Schematic, worst | Extracted core, worst | Status |
 |---|---|---|---|---|
@@ -123,53 +124,69 @@ is not covered.
 | psrr_1k | at least 46 dB | 63.2, fast_hot_1v8 0 10m 1.8 | 65.8, fast_hot_1v8 0 10m 1.8 | met |
 | psrr_100k | at least 20 dB | 31.4, fast_hot_1v8 50p 10m 1.8 | 32.2, fast_hot_1v8 50p 10m 1.8 | met |
 | undershoot | at most 200 mV | 133, fast_hot_1v8 50p 1.8 | 142, fast_hot_1v8 50p 1.8 | met |
-| overshoot | at most 200 mV | 159, fast_hot 50p 1.8 | 155, fast_hot 50p 1.8 | met |
+| overshoot | at most 200 mV | 160, fast_hot 50p 1.8 | 156, fast_hot 50p 1.8 | met |
 | settling_rise | at most 3 us | 1.51, fast_hot_1v8 0 1.8 | 1.59, fast_hot_1v8 50p 1.8 | met |
 | settling_fall | at most 3 us | 1.95, fast_hot_1v8 0 3.3 | 2.03, fast_hot_1v8 0 3.3 | met |
-| startup | at most 20 us | not measured: 1 of 40 runs stopped at vref (tt, 0 pF, 0.1 mA, 3.3 V) | 15.5, slow_cold 50p 100u 1.8 | met |
-| bias_startup | at most 20 us | not measured: 5 of 10 runs stopped at vref | 0, tt 3.3 | met |
-| model_psrr_agreement | at most 3 dB | 0.74, slow_cold 0 10m 1.8 | 1.64, slow_cold_bcs 0 10m 1.8 | met |
+| startup | at most 20 us | 15.1, slow_cold 50p 100u 1.8 | 15.5, slow_cold 50p 100u 1.8 | met |
+| bias_startup | at most 20 us | 0, tt 1.8 | 0, tt 1.8 | met |
+| model_psrr_agreement | at most 3 dB | 0.727, slow_cold 0 10m 1.8 | 0.212, fast_hot 0 10m 1.8 | met |
 | output_noise | at most 80 uVrms | 340, fast_hot_1v8 10m 1.8 | 355, fast_hot_1v8 10m 1.8 | missed, stretch: gates nothing |
 | no_load | at most 72 mV | 20.7, fast_hot 3.3 | 17.4, fast_hot 3.3 | met |
 | phase_margin_no_load | at least 45 deg | 53.8, slow_cold_bcs 50p 0 1.8 | 56.9, slow_cold_bcs 50p 0 1.8 | met |
 | phase_margin_fast_cold | at least 45 deg | 54.3, fast_hot 50p 0 temp=-40 1.8 | 57.3, fast_hot 50p 0 temp=-40 1.8 | met |
 | quiescent_fast_cold | at most 60 uA | 49.2, fast_hot temp=-40 | 48.8, fast_hot temp=-40 | met |
-| overshoot_no_load | at most 200 mV | 158, fast_hot 50p 1.8 | 154, fast_hot 50p 1.8 | met |
-| settling_no_load | at most 3 us | 2.04, slow_cold 0 3.3 | 2.15, slow_cold 0 3.3 | met |
-| undershoot_from_no_load | at most 200 mV | 198, fast_hot 50p 1.8 | 199, fast_hot 50p 1.8 | met |
-| settling_from_no_load | at most 3 us | 1.54, fast_hot_1v8 50p 1.8 | 1.63, fast_hot_1v8 50p 1.8 | met |
-| sink_rest_current | at most 0.5 uA | 3.5e-04, fast_hot_1v8 50p 3.3 | 3.5e-04, fast_hot_1v8 50p 3.3 | met |
+| overshoot_no_load | at most 200 mV | 159, fast_hot 50p 1.8 | 154, fast_hot 50p 1.8 | met |
+| settling_no_load | at most 3 us | 2.05, slow_cold 0 3.3 | 2.15, slow_cold 0 3.3 | met |
+| undershoot_from_no_load | at most 200 mV | 198, fast_hot 50p 1.8 | 198, fast_hot 50p 1.8 | met |
+| settling_from_no_load | at most 3 us | 1.53, fast_hot_1v8 50p 1.8 | 1.62, fast_hot_1v8 50p 1.8 | met |
+| sink_rest_current | at most 0.5 uA | 3.45e-04, fast_hot_1v8 50p 3.3 | 3.50e-04, fast_hot_1v8 0 3.3 | met |
 | sink_speedup | at least 1.5 | 1.03, fast_hot_1v8 50p 3.3 | 1.02, fast_hot_1v8 50p 3.3 | missed, pending |
 | trim_skew | at most 20 ns | 8.69, fast_hot | 8.69, fast_hot | met |
 | bias_current | reported | 1.38, fast_hot | 1.38, fast_hot | reported (stretch) |
-| model_crossover_agreement | at most 20 % | 11.0, slow_cold_bcs 50p 10m 1.8 | 7.61, fast_hot_1v8 0 10m 1.8 | met |
+| model_crossover_agreement | at most 20 % | 11.2, slow_cold_bcs 50p 10m 1.8 | 7.34, fast_hot_1v8 0 10m 1.8 | met |
+| model_psrr_1k_agreement | at most 3 dB | 0.44, fast_hot 0 10m 1.8 | 0.931, slow_cold 0 10m 1.8 | met |
 | amp_rejection | at least 56 dB | 45.4, fast_hot | 45.4, fast_hot | missed, pending |
 
 trim_skew, bias_current and amp_rejection come from the block benches, so both of their columns
-are schematic. In the CI run two of the 90 trim samples (slow_cold, 12 and 22) found no
-operating point at first and gave their figures when the bench ran their check again with the
-supply sweeps from the other end; the design notes say why, and also hold the startup and
-bias_startup runs that stopped on the schematic.
+are schematic. In the CI run one of the 90 trim samples (slow_cold, 12) found no operating point
+at first and gave its figures when the bench ran its check again with the supply sweep from the
+other end; the design notes say why. psrr_1k on the extracted core reads about 3.5 dB high,
+because the simulator's `rshunt` draws a few nA from FB through the extracted pair's fingers
+(Runs outside CI, The shunt conductance). Ramped runs could stop on a NaN of the kit's MOS model
+on the schematic; the benches now hold their time step short through the ramp, and the fault
+stands in the pending list as a tool row (design notes, NaN on the supply ramp).
 
 `make results` runs the benches at tt alone and prints the table of that run. Open items, and
 the rows missed at any corner, are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 
-On a fresh machine with the tools below, one command makes the Python environment, runs every
-bench at tt and prints the results table:
+On a fresh machine with the tools below, one command makes the Python environment, draws the
+core's layout, runs every bench at tt with the core extracted from it and prints the results
+table:
 
 ```
 make results
 ```
 
-and one command runs the tests (this is what `.ci/run` calls): pytest, then `make layout`, then
+It took 4 minutes on 8 cores in a fresh clone, the Python environment and the layout included
+(run of 2026-12-25 at commit a1c856f). Rows that are missed at tt (the noise stretch row and the
+pending sink_speedup and amp_rejection) show in the table, and the command fails only where a
+row has no figure. Every target that simulates the regulator draws the layout first when
+`build/gds/murlo_core.gds` is missing or older than `layout/murlo_core.py`; `make schematic`
+needs none.
+
+One command runs the tests, and it is what `.ci/run` calls: pytest, then `make layout`, then
 the sign-off of the drawn core (`signoff/murlo_core.toml`) and of the regulator
 (`signoff/murlo.toml`):
 
 ```
 make test
 ```
+
+`.ci/run` installs what it needs and then runs `make test`. At commit 61ebbbb it took 15.6
+minutes on a clean clone with an empty HOME, on this project's 8-core machine with nothing else
+running (the regulator's sign-off 13.1 minutes of it, its planted faults 1.8 minutes).
 
 A single bench at one corner runs with `make loop CORNER=slow_cold` (any bench name of
 `signoff/murlo.toml`). `make schematic` runs every bench at every corner on the schematic,

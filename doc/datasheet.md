@@ -43,17 +43,15 @@ supply and capacitance that the row names, unless it names fewer corners.
 
 Each row of the specification, and each of our own rows, with its worst figure over the five
 corners and over the row's cases of load, supply, capacitance and mismatch, and where it falls.
-The extracted column comes from the CI run of 2026-12-25 at commit 48f7960 (`.ci/run` on a
-clean clone with an empty HOME, 20 minutes on 8 cores), and for the last four rows
-from its run of `signoff/murlo_core.toml` on the core alone. The schematic column comes from
-`make schematic` of the same day and from the model bench on the schematic at the five corners
-(`signoff sim signoff/murlo.toml model --schematic`, same day). The table is written by
-`doc/results_table.py` from those runs' `values.csv` files. Two later CI runs, at commit a02f9bc (26 minutes)
-and at commit 67fc60f (32 minutes), after the model bench's deck text was written by loops, the
-regulator without the sink moved into one file shared by both load-step decks, and the model's
-parameter file read with the figures' parser, gave the same `values.csv` to the last digit, and so did
-a run at commit 6e29b2f on two cores (99 minutes on this machine), after the layout script's fix for
-two drawings at once (design notes, Two drawings of the core at once).
+The extracted column comes from the CI run of 2026-12-25 at commit 61ebbbb (`.ci/run` on a
+clean clone with an empty HOME, 15.6 minutes on 8 cores), and for the last four rows from its
+run of `signoff/murlo_core.toml` on the core alone. The schematic column comes from the runs of
+`make schematic` of the same day at the same benches, and from the model bench on the schematic
+at the five corners (`signoff sim signoff/murlo.toml model --schematic`, same day). The table is
+written by `doc/results_table.py` from those runs' `values.csv` files. The CI run before the
+benches were made faster (commit 50c42b2, run again on this machine) gave the same figures
+within 1%, but for the model rows and a few figures that the design notes explain (Bench
+times).
 
 | Row | Limit | Extracted core, worst | Schematic, worst | Status |
 |---|---|---|---|---|
@@ -66,60 +64,62 @@ two drawings at once (design notes, Two drawings of the core at once).
 | phase_margin | at least 45 deg | 46.66, slow_cold cload=50p iload=10m vdd=3.3 | 47.06, slow_cold cload=50p iload=10m vdd=3.3 | met |
 | psrr_1k | at least 46 dB | 65.79, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | 63.19, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | met |
 | psrr_100k | at least 20 dB | 32.16, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | 31.37, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | met |
-| undershoot | at most 200 mV | 142, fast_hot_1v8 cload=50p vdd=1.8 | 132.8, fast_hot_1v8 cload=50p vdd=1.8 | met |
-| overshoot | at most 200 mV | 155.1, fast_hot cload=50p vdd=1.8 | 159, fast_hot cload=50p vdd=1.8 | met |
-| settling_rise | at most 3 us | 1.591, fast_hot_1v8 cload=50p vdd=1.8 | 1.51, fast_hot_1v8 cload=0 vdd=1.8 | met |
-| settling_fall | at most 3 us | 2.031, fast_hot_1v8 cload=0 vdd=3.3 | 1.951, fast_hot_1v8 cload=0 vdd=3.3 | met |
-| startup | at most 20 us | 15.48, slow_cold cload=50p iload=100u vdd=1.8 | not measured | met |
-| bias_startup | at most 20 us | 0, tt vdd=1.8 | not measured | met |
-| model_psrr_agreement | at most 3 dB | 1.638, slow_cold_bcs cload=0 iload=10m vdd=1.8 | 0.742, slow_cold cload=0 iload=10m vdd=1.8 | met |
+| undershoot | at most 200 mV | 141.8, fast_hot_1v8 cload=50p vdd=1.8 | 132.7, fast_hot_1v8 cload=50p vdd=1.8 | met |
+| overshoot | at most 200 mV | 155.5, fast_hot cload=50p vdd=1.8 | 159.8, fast_hot cload=50p vdd=1.8 | met |
+| settling_rise | at most 3 us | 1.587, fast_hot_1v8 cload=50p vdd=1.8 | 1.507, fast_hot_1v8 cload=0 vdd=1.8 | met |
+| settling_fall | at most 3 us | 2.032, fast_hot_1v8 cload=0 vdd=3.3 | 1.951, fast_hot_1v8 cload=0 vdd=3.3 | met |
+| startup | at most 20 us | 15.48, slow_cold cload=50p iload=100u vdd=1.8 | 15.07, slow_cold cload=50p iload=100u vdd=1.8 | met |
+| bias_startup | at most 20 us | 0, tt vdd=1.8 | 0, tt vdd=1.8 | met |
+| model_psrr_agreement | at most 3 dB | 0.212, fast_hot cload=0 iload=10m vdd=1.8 | 0.727, slow_cold cload=0 iload=10m vdd=1.8 | met |
 | output_noise | at most 80 uVrms | 355.3, fast_hot_1v8 iload=10m vdd=1.8 | 339.8, fast_hot_1v8 iload=10m vdd=1.8 | missed, stretch |
 | no_load | at most 72 mV | 17.4, fast_hot vdd=3.3 | 20.68, fast_hot vdd=3.3 | met |
 | phase_margin_no_load | at least 45 deg | 56.87, slow_cold_bcs cload=50p iload=0 vdd=1.8 | 53.81, slow_cold_bcs cload=50p iload=0 vdd=1.8 | met |
 | phase_margin_fast_cold | at least 45 deg | 57.32, fast_hot cload=50p iload=0 temp=-40 vdd=1.8 | 54.31, fast_hot cload=50p iload=0 temp=-40 vdd=1.8 | met |
 | quiescent_fast_cold | at most 60 uA | 48.77, fast_hot temp=-40 | 49.23, fast_hot temp=-40 | met |
-| overshoot_no_load | at most 200 mV | 153.8, fast_hot cload=50p vdd=1.8 | 158.2, fast_hot cload=50p vdd=1.8 | met |
-| settling_no_load | at most 3 us | 2.148, slow_cold cload=0 vdd=3.3 | 2.044, slow_cold cload=0 vdd=3.3 | met |
-| undershoot_from_no_load | at most 200 mV | 199, fast_hot cload=50p vdd=1.8 | 198.3, fast_hot cload=50p vdd=1.8 | met |
-| settling_from_no_load | at most 3 us | 1.629, fast_hot_1v8 cload=50p vdd=1.8 | 1.538, fast_hot_1v8 cload=50p vdd=1.8 | met |
-| sink_rest_current | at most 0.5 uA | 0.0003503, fast_hot_1v8 cload=50p vdd=3.3 | 0.0003455, fast_hot_1v8 cload=50p vdd=3.3 | met |
-| sink_speedup | at least 1.5 | 1.022, fast_hot_1v8 cload=50p vdd=3.3 | 1.033, fast_hot_1v8 cload=50p vdd=3.3 | missed |
+| overshoot_no_load | at most 200 mV | 154.2, fast_hot cload=50p vdd=1.8 | 158.8, fast_hot cload=50p vdd=1.8 | met |
+| settling_no_load | at most 3 us | 2.149, slow_cold cload=0 vdd=3.3 | 2.047, slow_cold cload=0 vdd=3.3 | met |
+| undershoot_from_no_load | at most 200 mV | 198, fast_hot cload=50p vdd=1.8 | 197.6, fast_hot cload=50p vdd=1.8 | met |
+| settling_from_no_load | at most 3 us | 1.624, fast_hot_1v8 cload=50p vdd=1.8 | 1.534, fast_hot_1v8 cload=50p vdd=1.8 | met |
+| sink_rest_current | at most 0.5 uA | 0.0003504, fast_hot_1v8 cload=0 vdd=3.3 | 0.0003445, fast_hot_1v8 cload=50p vdd=3.3 | met |
+| sink_speedup | at least 1.5 | 1.021, fast_hot_1v8 cload=50p vdd=3.3 | 1.033, fast_hot_1v8 cload=50p vdd=3.3 | missed |
 | trim_skew | at most 20 ns | 8.691, fast_hot | 8.691, fast_hot | met |
 | bias_current | reported | 1.38, fast_hot | 1.38, fast_hot | reported |
-| model_crossover_agreement | at most 20 % | 7.61, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | 10.96, slow_cold_bcs cload=50p iload=10m vdd=1.8 | met |
+| model_crossover_agreement | at most 20 % | 7.34, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | 11.15, slow_cold_bcs cload=50p iload=10m vdd=1.8 | met |
+| model_psrr_1k_agreement | at most 3 dB | 0.931, slow_cold cload=0 iload=10m vdd=1.8 | 0.44, fast_hot cload=0 iload=10m vdd=1.8 | met |
 | amp_rejection | at least 56 dB | 45.44, fast_hot | 45.44, fast_hot | missed |
 | core_supply_current | at least 10 uA, at most 80 uA | 40.76, ff | not run | met |
 | latchup_tie_distance | at most 20 um | 11.9, tt | not run | met |
 | wide_metal1_space | at least 0 um | 2.48, tt | not run | met |
 | wide_metal2_5_space | at least 0 um | 0.16, tt | not run | met |
 
-"not measured" means that at least one run of the row gave no figure: on the schematic, 1 of
-the 40 start-up runs and 5 of the 10 bias start-up runs stopped at vref during the VIN ramp
-(design notes, operating points that still fail). "not run" means that the row has no
-schematic run: the last four rows judge the drawn core only. trim_skew, bias_current and
-amp_rejection come from block benches, which simulate their block's schematic in both runs.
-In the CI run two of the 90 trim samples (slow_cold, 12 and 22) gave their figures only when
-the bench ran their check again with the supply sweeps from the other end. The planted faults
-were all caught in the same CI run: the swapped tree by regulation_tt (87.6 mV), Cc on the
-mirror side by model_crossover_agreement (219 to 260%), and the missing substrate ties by the
-kit's DRC (LU.b, 65 places).
+"not run" means that the row has no schematic run: the last four rows judge the drawn core
+only. Every schematic and extracted run gave its figure. trim_skew, bias_current and
+amp_rejection come from block benches, which simulate their block's schematic in both runs. In
+the CI run one of the 90 trim samples (slow_cold, 12) gave its figures only when the bench ran
+its check again with the supply sweep from the other end. psrr_1k on the extracted core reads
+about 3.5 dB high, since the simulator's shunt on every node draws a few nA from FB through the
+extracted pair's 60 fingers (Runs outside CI, The shunt conductance); without it the figure at
+tt is 64.0 dB rather than 67.5 dB. The planted faults were all caught in the same CI run: the
+swapped tree by regulation_tt (87.6 mV), Cc on the mirror side by model_crossover_agreement
+(218 to 259%), and the missing substrate ties by the kit's DRC (LU.b, 65 places).
 
 ## Curves
 
 The curves come from `make datasheet`, which runs the benches named under each plot through
 `runs/datasheet.toml` on the extracted core, and then draws the plots with `doc/plots.py`. The
 plots in `doc/plots/` and the list of the runs and figures behind them (`doc/plots/runs.txt`)
-are generated files; the runs were made on 2026-12-25.
+are generated files; the runs were made on 2026-12-25, last at commit a1c856f, where the PSRR
+and start-up plots changed and the others came out the same.
 
 ### Supply rejection
 
 ![PSRR against frequency](plots/psrr.png)
 
-The model bench at tt, 1.8 V, 50 pF and 0.1, 1 and 10 mA. At 100 kHz the transistors give
-36.4, 36.3 and 34.5 dB and the model 34.5, 34.5 and 33.1 dB. From 10 kHz up to the loop's
-crossover near 0.75 MHz the model lies within 3.5 dB below and 2.2 dB above the transistors.
-Below a few kHz it gives 3 to 19 dB less than the transistors, where the rejection depends on
-how exactly GATE follows VIN, and above 1 MHz it reads high (see the model below).
+The model bench at tt, 1.8 V, 50 pF and 0.1, 1 and 10 mA. At 1 kHz the transistors give 77.9,
+77.1 and 67.5 dB and the model 77.2, 76.9 and 68.4 dB. At 100 kHz the transistors give 36.4,
+36.3 and 34.5 dB and the model 36.1, 36.1 and 34.6 dB. From 1 kHz up to the loop's crossover
+near 0.75 MHz the model lies within 0.9 dB of the transistors at 0.1 and 1 mA. Below 1 kHz it
+departs by up to 2.8 dB at the light loads, and above 1 MHz it reads high (see the model below).
 
 ### Load transient
 
@@ -173,25 +173,27 @@ PCells. It passes the kit's DRC, LVS against its schematic files, and our own sc
 ## The model
 
 `murlo/model.py` is a small-signal model of the loop on four nodes (VOUT, GATE, the output
-cascode's source and FB) whose parameters `benches/model.py` takes at each corner from block
-simulations: the amplifier with the bias (gm1, R_up, R_dn, the tracking of GATE, gm_c, what VIN
-drives into GATE), the pass device's admittances at the load current, the sink's rate detector,
-and the divider with C_FF and the coupling of VIN into FB through the tree's gates. The bench
-then simulates the whole regulator on the extracted core and prints the model's error at
-100 kHz, the PSRR of both at 1 kHz, 100 kHz and 1 MHz, and the outer loop's crossover from the
-model and from Tian's probe at SENSE. The same parameters give the amplifier's input offset
-from the kit's threshold mismatch (25.3 mV sigma at VOUT at tt, 10 mA, from the psrr run of
-`make datasheet`, against 26.7 mV from the 30 samples of its trim run) and its drift to -40 C. The model also gives
-the output against trim code from the tap table, which the production trim uses to pick the
-code.
+cascode's source and FB) whose parameters `benches/model.py` takes at each corner from
+simulations: the amplifier with the bias (gm1, R_up, gm_c, the mirror, Cc and the cascode's
+source node), the pass device's admittances at the load current, the sink's rate detector, the
+divider with C_FF, and the regulator on the row's own netlist with SENSE held by a DC servo
+(the tracking of GATE with FB held, how far FB follows VIN, GATE's output resistance, and
+GATE's and FB's capacitances with the core's wiring). The bench then simulates the whole
+regulator on the extracted core and prints the model's error at 1 kHz and 100 kHz, the PSRR of
+both at 1 kHz, 100 kHz and 1 MHz, and the outer loop's crossover from the model and from Tian's
+probe at SENSE. The same parameters give the amplifier's input offset from the kit's threshold
+mismatch (25.3 mV sigma at VOUT at tt, 10 mA, from the psrr run of `make datasheet`, against
+26.7 mV from the 30 samples of its trim run) and its drift to -40 C. The model also gives the
+output against trim code from the tap table, which the production trim uses to pick the code.
 
-The model stops holding in two places. Below a few kHz the rejection depends on how closely
-GATE follows VIN, which the model takes from one DC reading of the amplifier, and it reads 3 to
-19 dB under the transistors there (the psrr run of `make datasheet`). Above the crossover it
-reads 2.5 to 3.4 dB high at 1 MHz against the extracted core (model bench of the CI run, 10 mA,
-five corners) and 1.4 to 2.2 dB high against the schematic (the model bench's schematic run
-named above). At 100 kHz, the row's frequency, the two runs give 0.90 to 1.64 dB and 0.26 to
-0.74 dB.
+At 10 mA the model lies within 0.85 to 0.93 dB of the extracted core at 1 kHz and 0.10 to 0.21 dB
+at 100 kHz (model bench of the CI run at commit 61ebbbb, five corners, 0 and 50 pF), and within
+0.44 and 0.73 dB on the schematic (the model bench's schematic run named above). It stops holding
+in two places. Below 1 kHz it reads about 1 to 1.25 dB high against the extracted core, because
+the pair's current reaches GATE as 2.31 times the block's gm1 rather than 2.49, and at 1 MHz,
+above the crossover, it reads 1.2 to 2.0 dB high (design notes, The model's PSRR below a few
+kHz). At the light loads of the PSRR plot it reads within 0.9 dB from 1 kHz to the crossover,
+but 2.8 dB under at 10 Hz with 0.1 mA and 2.2 dB over with 1 mA.
 
 ## Logic
 
@@ -216,7 +218,12 @@ compares cells with a Verilog model, prints N/A.
   the sink's extra current once VOUT falls (design notes, the sink does not speed up the release
   enough). And the loop at VIN = 1.5 V, slow_cold, 10 mA, 0 pF, a run outside CI where ngspice
   found no operating point.
-- On the schematic, some start-up runs stop at vref during the VIN ramp (design notes, operating
-  points that still fail); the extracted runs of CI gave every figure.
+- A ramped run can still stop on a NaN of the kit's MOS model, which has no limiting of its
+  terminal voltages, since ngspice then retries from the failed iterate. The benches hold their
+  time step short through the ramp, and every run of the CI and schematic runs named above gave
+  its figure, but the fault stands in the pending list as a tool row (design notes, NaN on the
+  supply ramp).
+- psrr_1k reads about 3.5 dB high on the extracted core because of the simulator's shunt
+  conductance (see the notes under the table).
 - Runs outside CI (the crossings of the corners, a slow ramp through dropout, a live trim
   change, the loop on mismatch samples) are recorded in Runs outside CI.

@@ -233,6 +233,8 @@ too small" at vref during the VIN ramp: the quiescent transient at tt, 1.8 V and
 3.3 V, and the start-up record at slow_cold, 10 mA, 50 pF, 1.8 V, which ran at 20 ns. The
 quiescent bench keeps 20 ns and the start-up record takes 20 ns. bias_startup steps at most
 1 us over its 1.08 ms, and all ten of its runs passed on the extracted core.
+Those stops were the NaN of the entry NaN on the supply ramp, and the ramped benches now take
+steps of up to 100 ns behind a step guard (same entry and Bench times).
 
 The load_step bench now ramps VIN over 10 us in the run itself and puts its first edge at
 40 us. Its operating point at full VIN, with the sink and the copy without it, failed outright
@@ -466,3 +468,57 @@ under the extracted core at 1 kHz with 0.1 mA and 6.9 dB with 1 mA (the psrr run
 datasheet` of 2026-12-25). It now reads 0.67 dB under and 0.16 dB under, and within 0.9 dB from
 1 kHz to the crossover, while at 10 Hz it is 2.8 dB under and 2.2 dB over (model bench at tt,
 extracted core, run of 2026-12-25 at commit c0c4615).
+
+## The README's first command on a fresh clone
+
+`make results`, the README's first command, stopped on a fresh clone with "layout of
+murlo_core: there is no file build/gds/murlo_core.gds" on every row that simulates the core,
+because only `make test` drew the layout before its benches. The GDS is now a target of its own,
+drawn when it is missing or older than `layout/murlo_core.py`, and every target that simulates
+the regulator (each bench, `results`, `datasheet` and `crossings`) depends on it.
+`make results` then ran through on a fresh clone, but still ended with an error: signoff sim
+exits non-zero while any row is missed, and a missed row stopped make before it printed the
+table. `make results` and `make schematic` now print their tables whatever, and fail only where
+a row has no figure. On a fresh clone at commit a1c856f, `make results` took 4 minutes on 8 cores
+and exited with 0.
+
+## Bench times
+
+The CI run at commit 50c42b2 took 28.9 minutes on 8 cores, and the work that comes next (new
+amplifier, fast-edge and power-down benches, two more drawn cells) needs room. To see where the
+time goes we ran `signoff run signoff/murlo.toml` again at 50c42b2 in a clone of our own and read
+each run's time from the times of the files in its folder. Other simulations shared the machine
+for part of that run, so its times read somewhat high; its spec check took 1478 s. The run after
+is the CI run of commit 61ebbbb (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing
+else running), whose spec check took 788 s.
+
+| Bench | Runs | CPU seconds before | After | Change |
+|---|---|---|---|---|
+| load_step | 20 | 4633 | 1933 | step guard for the first 20 us and trtol=1, then steps of up to 100 ns in place of 20 ns; the copy without the sink only at 50 pF |
+| trim | 90 | 2684 | 914 | one sweep of the load inside the supply for each trim state, so four operating points from scratch in place of eight |
+| startup | 40 | 1893 | 1501 | step guard and trtol=1, then steps of up to 100 ns |
+| loop | 82 | 1075 | 701 | none; the difference is the load on the machine during the run before |
+| quiescent | 3 | 318 | 122 | step guard and trtol=1, then steps of up to 100 ns |
+| model | 10 | 186 | 420 | the regulator on the row's netlist with SENSE held, for the model at 1 kHz |
+| bias_startup | 10 | 173 | 241 | trtol=1 |
+| the other eight | 51 | 312 | 244 | none |
+| all | 306 | 11273 | 6076 | |
+
+The faults check took 109 s in place of 56 s, since the fault with Cc on the mirror side reruns
+the model bench at the five corners. The whole CI run took 937 s (15.6 minutes).
+
+The figures stayed the same. We compared the two runs' `values.csv` row by row: of the 587
+figures they share, 275 are equal, 283 moved by less than 1%, and 29 by more. The run after
+also holds the 10 figures of the new row model_psrr_1k_agreement. The 29 are:
+
+| Figures | Before | After | Why they moved |
+|---|---|---|---|
+| model_psrr_agreement, all 10 | 0.90 to 1.64 dB | 0.10 to 0.21 dB | the model now takes GATE's and FB's parameters from the core on the row's netlist (The model's PSRR below a few kHz) |
+| model_crossover_agreement, 10 of 10 | 0.29 to 7.61% | 0.06 to 7.34% | the same |
+| sink_rest_current at slow_cold (4) and tt, 0 pF, 3.3 V | 6.94e-8 to 7.04e-5 uA | 6.50e-8 to 7.05e-5 uA | leakage of the sink device at the end of a level, at least 7,000 times under the limit of 0.5 uA, read at instants that the new time steps moved; it moved by 1 to 12% |
+| vout_trimmed and vout_untrimmed, slow_cold sample 7 | 5.16 mV | 5.22 mV | the solver's tolerance: each sweep of the old check solved its first point from scratch to within about 1 mV |
+| vout_trimmed, slow_cold sample 9 | 8.45 mV | 8.18 mV | the same: this sample keeps code 1000, and the old check solved that one circuit at 10 mA to 1.19155 V as the trimmed and to 1.19183 V as the untrimmed state; the new sweep gives 1.19182 V for both |
+| overshoot_no_load, fast_hot, 50 pF, 3.3 V | 93.5 mV | 94.9 mV | the peak taken with the new time steps, 1.4% higher |
+
+No row changed its verdict: every row met before is met after, and sink_speedup and
+amp_rejection stay missed as before (1.02 and 45.4 dB worst).
