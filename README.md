@@ -186,7 +186,10 @@ make test
 
 `.ci/run` installs what it needs and then runs `make test`. At commit 61ebbbb it took 15.6
 minutes on a clean clone with an empty HOME, on this project's 8-core machine with nothing else
-running (the regulator's sign-off 13.1 minutes of it, its planted faults 1.8 minutes).
+running (the regulator's sign-off 13.1 minutes of it, its planted faults 1.8 minutes). The same
+run at commit e746b1e took 20.3 minutes and gave the same `values.csv` to the last digit; the
+loop bench, which no change touched, took 1.6 times as long in it, so the machine itself was
+slower during that run.
 
 A single bench at one corner runs with `make loop CORNER=slow_cold` (any bench name of
 `signoff/murlo.toml`). `make schematic` runs every bench at every corner on the schematic,

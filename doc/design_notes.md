@@ -506,6 +506,11 @@ else running), whose spec check took 788 s.
 
 The faults check took 109 s in place of 56 s, since the fault with Cc on the mirror side reruns
 the model bench at the five corners. The whole CI run took 937 s (15.6 minutes).
+A second CI run, at commit e746b1e after changes to the documents, the Makefile's results
+target and the text of the model bench's decks, took 1215 s (20.3 minutes) and gave the same
+`values.csv` to the last digit. The loop bench, unchanged, took 1140 CPU seconds in it against
+701, so the time of a CI run on this machine varies by about a third from run to run, and the
+margin under 22 minutes is thinner than the first run suggests.
 
 The figures stayed the same. We compared the two runs' `values.csv` row by row: of the 587
 figures they share, 275 are equal, 283 moved by less than 1%, and 29 by more. The run after
