@@ -200,25 +200,16 @@ echo "core_vout_v = $&vout_v"
 .end
 """
 
-CORE_RUN = """alter {source} acmag=1
-ac lin 1 {frequency} {frequency}
-let probe = {probe}
-let fb = v(xdut.xcore.fb)
-let sense = v(sense)
-let value = real(probe)
-echo "{name}_{probe_name}_re = $&value"
-let value = imag(probe)
-echo "{name}_{probe_name}_im = $&value"
-let value = real(fb)
-echo "{name}_fb_re = $&value"
-let value = imag(fb)
-echo "{name}_fb_im = $&value"
-let value = real(sense)
-echo "{name}_sense_re = $&value"
-let value = imag(sense)
-echo "{name}_sense_im = $&value"
-alter {source} acmag=0
-"""
+def core_run(name, source, frequency, probe, probe_name):
+    """One AC point with one source on: the probe, FB and SENSE, each as its real and imaginary part."""
+    lines = [f"alter {source} acmag=1", f"ac lin 1 {frequency} {frequency}"]
+    for label, signal in ((probe_name, probe), ("fb", "v(xdut.xcore.fb)"), ("sense", "v(sense)")):
+        for part in ("real", "imag"):
+            lines.append(f"let value = {part}({signal})")
+            lines.append(f'echo "{name}_{label}_{part[:2]} = $&value"')
+    lines.append(f"alter {source} acmag=0")
+    return "\n".join(lines) + "\n"
+
 
 # at 1 mHz, GATE's voltage read
 DC_DRIVES = (("dc_vin", "vin"), ("dc_sense", "vsense_ac"), ("dc_probe", "iprobe"))
@@ -230,11 +221,9 @@ HELD_DRIVES = (("gate_gate", "vhold_gate", INJECTION_FREQUENCY), ("gate_vin", "v
 
 def core_runs():
     """At 1 mHz VIN, SENSE and a 1 A probe into GATE, then with GATE and VOUT held."""
-    runs = [CORE_RUN.format(source=source, name=name, frequency="1m", probe="v(gate)", probe_name="gate")
-            for name, source in DC_DRIVES]
+    runs = [core_run(name, source, "1m", "v(gate)", "gate") for name, source in DC_DRIVES]
     runs.append("alter rhold_gate = 1m\nalter rhold_out = 1m\n")
-    runs += [CORE_RUN.format(source=source, name=name, frequency=frequency, probe="i(vhold_gate)",
-                             probe_name="current")
+    runs += [core_run(name, source, frequency, "i(vhold_gate)", "current")
              for name, source, frequency in HELD_DRIVES]
     return "".join(runs)
 
