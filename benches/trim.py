@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from murlo.figures import require, worst_error_mv  # noqa: E402
+from murlo.figures import FigureError, require, worst_error_mv  # noqa: E402
 from murlo.ngspice import SimulationError, regulator_deck, run  # noqa: E402
 from murlo.trim import code_bits, pick_code  # noqa: E402
 
@@ -75,13 +75,34 @@ SWEEPS = [("1.8 3.3 0.75", 0), ("3.3 1.8 -0.75", 2)]
 
 
 def picks(state):
-    """Echo lines for the judged points of a sweep, named STATE_LOAD_SUPPLYINDEX."""
-    lines = []
+    """Echo lines for the judged points of a sweep, named STATE_LOAD_SUPPLYINDEX, with the load and
+    supply that each point was solved at and the sweep's length, so that a short sweep shows."""
+    lines = ["let points = length(v(vout))", f'echo "{state}_points = $&points"']
     for load, column in LOADS.items():
         for supply in range(SUPPLIES):
-            lines.append(f"let point = v(vout)[{column + LOAD_POINTS * supply}]")
-            lines.append(f'echo "{state}_{load}_{supply} = $&point"')
+            index = column + LOAD_POINTS * supply
+            for name, signal in (("", "vout"), ("_load", "load_set"), ("_supply", "supply")):
+                lines.append(f"let point = v({signal})[{index}]")
+                lines.append(f'echo "{state}_{load}_{supply}{name} = $&point"')
     return "\n".join(lines) + "\n"
+
+
+def check_grid(figures, state, sweep):
+    """Raise if a sweep's judged points do not lie at the loads and supplies they are named for."""
+    start, _, step = (float(word) for word in sweep.split())
+    (points,) = require(figures, [f"{state}_points"])
+    if points != LOAD_POINTS * SUPPLIES:
+        raise FigureError(f"{state}: the sweep holds {points:g} points, not {LOAD_POINTS * SUPPLIES}")
+    for load, column in LOADS.items():
+        for supply in range(SUPPLIES):
+            name = f"{state}_{load}_{supply}"
+            at_load, at_supply = require(figures, [f"{name}_load", f"{name}_supply"])
+            if abs(at_load - parse_load(load)) > 1e-9 or abs(at_supply - (start + step * supply)) > 1e-6:
+                raise FigureError(f"{name} was solved at {at_load * 1e3:g} mA and {at_supply:g} V")
+
+
+def parse_load(word):
+    return float(word[:-1]) * {"u": 1e-6, "m": 1e-3}[word[-1]]
 
 
 def corner_pick(at_1v8):
@@ -113,6 +134,8 @@ def main():
                 raise
             print(f"trim: {error}; the check runs again with its supply sweeps from 3.3 V down",
                   file=sys.stderr)
+    for state in ("trimmed", "untrimmed"):
+        check_grid(figures, state, sweep)
     repeat, trimmed_27, trimmed_corner = require(figures, ["repeat_v", "trimmed_27_v", "trimmed_corner_v"])
     if abs(repeat - reading) > 1e-6:
         print(f"trim: the check run reads {repeat:.6f} V where the trim run read {reading:.6f} V, "

@@ -1,6 +1,10 @@
+import importlib.util
 import math
+from pathlib import Path
 
 import pytest
+
+from murlo.figures import FigureError
 
 from murlo.trim import TrimError, code_bits, pick_code, predicted_vout, tap_ratio
 
@@ -64,3 +68,47 @@ def test_code_bits_msb_first():
     assert code_bits(1) == [0, 0, 0, 1]
     with pytest.raises(TrimError):
         code_bits(16)
+
+
+def trim_bench():
+    spec = importlib.util.spec_from_file_location("trim_bench", Path(__file__).parent.parent / "benches" / "trim.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def grid(bench, sweep, points=None):
+    """Figures of a sweep whose judged points lie where they are named for."""
+    start, _, step = (float(word) for word in sweep.split())
+    figures = {"trimmed_points": points or bench.LOAD_POINTS * bench.SUPPLIES}
+    for load in bench.LOADS:
+        for supply in range(bench.SUPPLIES):
+            figures[f"trimmed_{load}_{supply}_load"] = bench.parse_load(load)
+            figures[f"trimmed_{load}_{supply}_supply"] = start + step * supply
+    return figures
+
+
+@pytest.mark.parametrize("sweep", ["1.8 3.3 0.75", "3.3 1.8 -0.75"])
+def test_grid_as_named_passes(sweep):
+    bench = trim_bench()
+    bench.check_grid(grid(bench, sweep), "trimmed", sweep)
+
+
+def test_short_sweep_fails():
+    bench = trim_bench()
+    with pytest.raises(FigureError, match="holds 33 points"):
+        bench.check_grid(grid(bench, "1.8 3.3 0.75", points=33), "trimmed", "1.8 3.3 0.75")
+
+
+def test_point_at_another_load_fails():
+    bench = trim_bench()
+    figures = grid(bench, "1.8 3.3 0.75")
+    figures["trimmed_10m_1_load"] = 9.1e-3
+    with pytest.raises(FigureError, match="trimmed_10m_1 was solved at 9.1 mA"):
+        bench.check_grid(figures, "trimmed", "1.8 3.3 0.75")
+
+
+def test_down_sweep_read_as_up_fails():
+    bench = trim_bench()
+    with pytest.raises(FigureError, match="trimmed_100u_0"):
+        bench.check_grid(grid(bench, "3.3 1.8 -0.75"), "trimmed", "1.8 3.3 0.75")
