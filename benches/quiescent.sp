@@ -36,7 +36,12 @@ foreach code 0 1
   let final = v(vout)[length(v(vout)) - 1]
   let regulating = $regulating
   let expected = 1.2 * 108 / (116 - 15 * $code)
+  let current = 1
   meas tran current avg i(vsupply) from=100u to=120u
+  if current >= 0
+    echo "quiescent: no input current measured at code $code"
+    set all_ok = 0
+  end
   let iq = -current * 1e6
   set iq_$code = $&iq
   if abs(final - regulating) > 0.012
