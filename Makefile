@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(PYTHON)
 
 BENCHES := regulation no_load trim dropout quiescent loop psrr load_step startup bias_startup noise model amp bias divider
 
-.PHONY: all venv test pytest signoff results schematic layout crossings datasheet clean $(BENCHES)
+.PHONY: all venv test pytest signoff results schematic layout crossings datasheet offset clean $(BENCHES)
 
 all: test
 
@@ -75,6 +75,13 @@ datasheet: venv $(GDS)
 	$(RUN) $(SIGNOFF) sim $(DATASHEET) noise --corner tt --at vdd=1.8 --at iload=10m --out build/datasheet/noise
 	$(RUN) $(SIGNOFF) sim $(DATASHEET) model -j 3 --corner tt --at vdd=1.8 --at iload=100u,1m,10m --at cload=50p --out build/datasheet/psrr
 	$(PYTHON) doc/plots.py build/datasheet doc/plots
+
+# the untrimmed output on 200 samples at three corners, seeded apart from CI, on the extracted
+# core, against the trim range; outside CI, its table goes into the design notes
+OFFSET_SEED ?= 7
+offset: venv $(GDS)
+	$(RUN) $(SIGNOFF) sim runs/offset.toml reading --samples 200 --seed $(OFFSET_SEED) --corner tt,slow_cold,fast_hot --out build/offset
+	$(PYTHON) -m murlo.offset build/offset/spec/values.csv 200
 
 pytest: venv
 	$(PYTHON) -m pytest -q

@@ -10,14 +10,12 @@ vin vin 0 dc {vdd} ac 0
 vsupply vin vin_amp 0
 vref vref 0 0.6
 
-* NB and PB unit diodes
+* PB unit diode
 ipb pb 0 1u
 xpb pb pb vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=17.2u pd=17.2u
-inb vin nb 1u
-xnb nb nb 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=5.2u pd=5.2u
 
 * amplifier, pass, divider and load
-xamp vin_amp 0 vref fb gate vout nb pb murlo_amp
+xamp vin_amp 0 vref fb gate vout pb murlo_amp
 xpass vin gate vout murlo_pass
 iload vout 0 {load}
 rtop vout mid 200k
@@ -40,6 +38,8 @@ option reltol=1e-4
 save v(vin) v(gate) v(fb) v(xamp.tail) i(vsupply)
 + @n.xamp.xm1.nsg13_hv_pmos[gm] @n.xamp.xcas_o.nsg13_hv_nmos[gm] @n.xamp.xtop_o.nsg13_hv_pmos[gds]
 + @n.xpass.xm1.nsg13_hv_pmos[gm] @n.xpass.xm1.nsg13_hv_pmos[gds]
++ @n.xamp.xtop_m.nsg13_hv_pmos[gm] @n.xamp.xtop_m.nsg13_hv_pmos[ids] @n.xamp.xtop_o.nsg13_hv_pmos[ids]
++ @n.xamp.xtop_m.nsg13_hv_pmos[cgg] @n.xamp.xtop_o.nsg13_hv_pmos[cgg] @n.xamp.xcas_m.nsg13_hv_nmos[cdd]
 
 * regulating point (vforce is not selected here)
 dc vforce 0 0.1 0.1
@@ -49,13 +49,20 @@ let gup = @n.xamp.xtop_o.nsg13_hv_pmos[gds]
 let vsg = v(xamp.tail) - v(fb)
 let pass_ratio = @n.xpass.xm1.nsg13_hv_pmos[gds]/@n.xpass.xm1.nsg13_hv_pmos[gm]
 let isupply = i(vsupply)
+let ratio = @n.xamp.xtop_o.nsg13_hv_pmos[ids]/@n.xamp.xtop_m.nsg13_hv_pmos[ids]
+let pole = @n.xamp.xtop_m.nsg13_hv_pmos[gm]/(2*pi*(@n.xamp.xtop_m.nsg13_hv_pmos[cgg]
++ + @n.xamp.xtop_o.nsg13_hv_pmos[cgg] + @n.xamp.xcas_m.nsg13_hv_nmos[cdd]))
 let m_gm1 = -1
 let m_gmc = -1
 let m_gup = -1
 let m_vsg = -1
 let m_iq = -1
 let m_pass = -1
+let m_ratio = -1
+let m_pole = -1
 meas dc m_pass find pass_ratio at=0
+meas dc m_ratio find ratio at=0
+meas dc m_pole find pole at=0
 meas dc m_gm1 find gm1 at=0
 meas dc m_gmc find gmc at=0
 meas dc m_gup find gup at=0
@@ -64,6 +71,15 @@ meas dc m_iq find isupply at=0
 set gm1_ok = $&m_gm1
 set gup_ok = $&m_gup
 set pass_ok = $&m_pass
+set ratio_ok = $&m_ratio
+if m_ratio > 0
+  echo "mirror_ratio = $&m_ratio"
+end
+* the mirror node's pole must sit three times above the outer crossover
+if m_pole > 0
+  let out = m_pole/1e6
+  echo "mirror_pole_mhz = $&out"
+end
 if m_gm1 > 0
   let out = m_gm1*1e6
   echo "gm1_us = $&out"
@@ -99,7 +115,7 @@ let m_rout = -1
 meas ac m_rout find rout at=1m
 let gm1 = $gm1_ok
 let gup = $gup_ok
-if (m_rout > 0) & (gup > 0) & (gm1 > 0)
+if (m_rout > 0) & (gup > 0) & (gm1 > 0) & ($ratio_ok > 0)
   let rup = 1/gup
   let rdn = 1/(1/m_rout - gup)
   if rdn > 0
@@ -109,9 +125,10 @@ if (m_rout > 0) & (gup > 0) & (gm1 > 0)
     echo "r_up_mohm = $&out"
     let out = db(0.5*gm1*rdn)
     echo "beta_gm1_rdn_db = $&out"
-    * VIN drives v/R_dn into GATE's NMOS side, and the pair answers through the 1:4 mirror
-    * with 2.5 gm1, so the low-frequency rejection is beta 2.5 gm1 R_dn.
-    let out = db(0.5*2.5*gm1*rdn)
+    * VIN drives v/R_dn into GATE's NMOS side, and the pair answers through the 1:M mirror
+    * with (1 + M)/2 gm1, so the low-frequency rejection is beta (1 + M)/2 gm1 R_dn.
+    let ratio = $ratio_ok
+    let out = db(0.5*(1 + ratio)/2*gm1*rdn)
     echo "rejection_db = $&out"
   end
 end

@@ -13,7 +13,10 @@ vload load_set 0 10m
 
 .control
 set num_threads=1
-dc vsupply 1.8 1.1 -2m
+* The sweep stops at 1.2 V, under any dropout point it must find. Further down, at 1.18 V and
+* slow_cold, the schematic's sweep lost its operating point while the regulator had long
+* collapsed, and the run counted as failed.
+dc vsupply 1.8 1.2 -2m
 let reference = v(vout)[0]
 let target = 0.99 * reference
 let pin = -1

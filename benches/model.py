@@ -28,7 +28,7 @@ vin vin 0 dc {{vdd}} ac 0
 vref vref 0 0.6
 xbias vin 0 nb pb murlo_bias
 
-xamp vin 0 vref fb gate vout nb pb murlo_amp
+xamp vin 0 vref fb gate vout pb murlo_amp
 xpass vin gate vout murlo_pass
 iload vout 0 {{iload}}
 rtop vout mid 200k
@@ -48,16 +48,22 @@ let gm1 = @n.xamp.xm1.nsg13_hv_pmos[gm]
 let gm_c = @n.xamp.xcas_o.nsg13_hv_nmos[gm] + @n.xamp.xcas_o.nsg13_hv_nmos[gmb]
 let r_up = 1 / @n.xamp.xtop_o.nsg13_hv_pmos[gds]
 let gm_mirror = @n.xamp.xtop_m.nsg13_hv_pmos[gm]
+let mirror_ratio = @n.xamp.xtop_o.nsg13_hv_pmos[gm] / gm_mirror
 let c_mirror = @n.xamp.xtop_m.nsg13_hv_pmos[cgg] + @n.xamp.xtop_o.nsg13_hv_pmos[cgg] + @n.xamp.xcas_m.nsg13_hv_nmos[cdd]
 let c_x = @n.xamp.xcas_o.nsg13_hv_nmos[css] + @n.xamp.xm2.nsg13_hv_pmos[cdd] + @n.xamp.xsink_o.nsg13_hv_nmos[cdd]
 let cc = @c.xamp.xcc.c1[capacitance]
+let cc_slow = @c.xamp.xcc_slow.c1[capacitance]
+let x_v = v(xamp.fold_o)
 echo "vout_v = $&vout_v"
 echo "gate_v = $&gate_v"
+echo "x_v = $&x_v"
 echo "gm1 = $&gm1"
 echo "r_up = $&r_up"
 echo "gm_mirror = $&gm_mirror"
 echo "c_mirror = $&c_mirror"
+echo "mirror_ratio = $&mirror_ratio"
 echo "cc = $&cc"
+echo "cc_slow = $&cc_slow"
 echo "c_x = $&c_x"
 echo "gm_c = $&gm_c"
 let sink_m_gm = @n.xamp.xsink_m.nsg13_hv_nmos[gm]
@@ -135,6 +141,33 @@ echo "c_sink_drain = $&c_sink"
 echo "pass_current = $&pass_current"
 
 {admittance_runs}.endc
+.end
+"""
+
+# Rz as drawn in the amplifier, both ends at X's voltage
+# It runs alone, because a copy of it in the parts deck cost the sink's bias its operating point
+# at slow_cold_bcs.
+RZ = """* model parameters: Rz
+.include {header}
+
+vrz_x rz_x 0 dc {x_v} ac 0
+vrz_slow rz_slow 0 dc {x_v} ac 0
+xrz rz_x rz_slow 0 {rz}
+
+.control
+set num_threads=1
+op
+
+* Rz driven from X, then its capacitance to VSS with both ends driven
+alter vrz_x acmag=1
+ac lin 1 1meg 1meg
+let r_z = 1 / real(i(vrz_slow))
+echo "r_z = $&r_z"
+alter vrz_slow acmag=1
+ac lin 1 1meg 1meg
+let c_z = -imag(i(vrz_x) + i(vrz_slow)) / (2 * pi * 1e6)
+echo "c_z = $&c_z"
+.endc
 .end
 """
 
@@ -371,7 +404,16 @@ def pass_admittances(figures):
 
 
 DEVICE = re.compile(r"^(x\w+)\s.*?\bw=(\S+)\s+l=(\S+)", re.M)
+RZ_LINE = re.compile(r"^xrz(?:\s+\S+){3}\s+(.+?)\s*$", re.M)
 MISMATCH = re.compile(r"^\.param\s+sg13g2_hv_(nmos|pmos)_delvto_mm\s*=\s*(\S+)", re.M)
+
+
+def amplifier_rz():
+    """Rz's model and sizes from the amplifier's netlist, for a copy of it."""
+    found = RZ_LINE.findall((ROOT / "circuits" / "murlo_amp.sp").read_text())
+    if len(found) != 1:
+        raise SystemExit("model: no single xrz in circuits/murlo_amp.sp")
+    return found[0]
 
 
 def matching(values):
@@ -399,6 +441,7 @@ def matching(values):
         mirror_gm_per_amp=values["mirror_gm"] / values["mirror_id"],
         mirror_sigma_vt=math.hypot(pelgrom_sigma(a_vt["pmos"] * 1e-6, *sizes["xtop_m"]),
                                    pelgrom_sigma(a_vt["pmos"] * 1e-6, *sizes["xtop_o"])),
+        mirror_ratio=values["mirror_ratio"],
     )
 
 
@@ -420,8 +463,8 @@ def main():
 
     # blocks
     amplifier, _ = run(AMPLIFIER.format(header=header, root=ROOT), folder, "amplifier")
-    names = ["vout_v", "gate_v", "gm1", "r_up", "gm_mirror", "c_mirror", "cc", "c_x", "x_follow", "gm_c",
-             "sink_m_gm", "sink_m_id", "sink_o_gm", "sink_o_id", "mirror_gm", "mirror_id"]
+    names = ["vout_v", "gate_v", "x_v", "gm1", "r_up", "gm_mirror", "c_mirror", "mirror_ratio", "cc", "cc_slow",
+             "c_x", "x_follow", "gm_c", "sink_m_gm", "sink_m_id", "sink_o_gm", "sink_o_id", "mirror_gm", "mirror_id"]
     values = dict(zip(names, require(amplifier, names)))
     if abs(values["vout_v"] - 1.2) > 0.072:
         print(f"model: the amplifier block holds VOUT at {values['vout_v']:.3f} V, it is not regulating",
@@ -440,6 +483,8 @@ def main():
               f"not the load's {load * 1e3:.3f} mA", file=sys.stderr)
         return 1
     admittances = pass_admittances(parts)
+    resistor, _ = run(RZ.format(header=header, x_v=values["x_v"], rz=amplifier_rz()), folder, "rz")
+    r_z, c_z = require(resistor, ["r_z", "c_z"])
     g_top = 1 / (parts["r_string"] * (1 - parts["beta"]))
 
     # the core on the row's netlist
@@ -455,7 +500,7 @@ def main():
     parameters = {
         "gm1": values["gm1"],
         "gm_c": values["gm_c"],
-        "c_x": values["c_x"],
+        "c_x": values["c_x"] + c_z,
         "r_up": values["r_up"],
         "r_dn": r_dn,
         "x_follow": values["x_follow"],
@@ -466,7 +511,10 @@ def main():
         "tau_vin_gate": held["tau_vin_gate"],
         "gm_mirror": values["gm_mirror"],
         "c_mirror": values["c_mirror"],
+        "mirror_ratio": values["mirror_ratio"],
         "cc": values["cc"],
+        "cc_slow": values["cc_slow"],
+        "r_z": r_z,
         "c_gate": held["c_gate"],
         "pass_gm": admittances["pass_gm"],
         "pass_gds": admittances["pass_gds"],

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""noise: output noise from .noise, integrated from 10 Hz to 100 kHz."""
+"""noise: output noise from .noise, integrated from 10 Hz to 100 kHz, and the fold and mirror share."""
 
 import math
 import os
@@ -11,9 +11,10 @@ sys.path.insert(0, str(ROOT))
 
 from murlo.figures import require  # noqa: E402
 from murlo.ngspice import regulator_deck, run  # noqa: E402
-from murlo.noise import integrated_rms, read_spectrum  # noqa: E402
+from murlo.noise import NoiseError, integrated_rms, read_spectrum, share_pct  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
+CORE = "xdut.xloops.xcore"
 
 # A lone rppd must show its thermal noise before the regulator's figure is trusted.
 RESISTOR = """* noise check of rppd
@@ -43,6 +44,12 @@ echo "vout_v = $&vout"
 noise v(vout) vsupply dec 20 1 1meg
 setplot noise1
 wrdata spectrum.txt onoise_spectrum
+
+* per-device noise over the band, each source in V rms
+* This second analysis writes noise3 and noise4.
+noise v(vout) vsupply dec 10 10 100k 1
+setplot noise4
+print all > summary.txt
 .endc
 .end
 """
@@ -59,15 +66,23 @@ def main():
               f"thermal noise is {expected:.3g}", file=sys.stderr)
         return 1
 
-    deck = regulator_deck("output noise", ROOT, os.environ["SIGNOFF_NETLIST"], supply="dc {vdd} ac 1", load="{iload}")
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    deck = regulator_deck("output noise", ROOT, netlist, supply="dc {vdd} ac 1", load="{iload}")
     figures, _ = run(deck + REGULATOR_RUN, folder, "regulator")
     (vout,) = require(figures, ["vout_v"])
     if abs(vout - 1.2) > 0.072:
         print(f"noise: VOUT is {vout:.3f} V, the regulator is not regulating", file=sys.stderr)
         return 1
-    freq, density = read_spectrum(folder / "spectrum.txt")
-    print(f"vout_uvrms = {integrated_rms(freq, density) * 1e6:.3f}")
+    try:
+        freq, density = read_spectrum(folder / "spectrum.txt")
+        rms = integrated_rms(freq, density)
+        share = share_pct(folder / "summary.txt", netlist, "murlo_core", CORE)
+    except (OSError, NoiseError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
+    print(f"vout_uvrms = {rms * 1e6:.3f}")
     print(f"density_10k_nv = {float(density[abs(freq - 1e4).argmin()]) * 1e9:.2f}")
+    print(f"fold_share_pct = {share:.2f}")
     return 0
 
 

@@ -8,7 +8,7 @@ vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply supply vin 1
 
 * the step guard and trtol of startup
-vstep_guard step_guard 0 pulse(0 1 0 50n 50n 50n 200n 100)
+vstep_guard step_guard 0 pulse(0 1 0 25n 25n 25n 100n 200)
 rstep_guard step_guard 0 1k
 xdut vin 0 vout vref trim3 trim2 trim1 trim0 murlo
 rload vout 0 {1.2/iload}

@@ -12,8 +12,8 @@ VREF = 0.6
 UNIT_W = "3u"
 UNIT_L = "4u"
 
-CFF_W = "22.7u"
-CFF_L = "22.7u"
+CFF_W = "32u"
+CFF_L = "32u"
 
 
 def mos(name, kind, drain, gate, source, bulk, w, l, note=""):
@@ -85,9 +85,10 @@ def main():
     lines += [
         "",
         "* feed-forward capacitor, retuned at the top level",
-        "* C_FF is matched to the FB node (0.6 pF of amplifier input plus the tree), so",
-        "* SENSE to FB stays a 0.5 divider above the string and tree corner. The bottom",
-        "* plate goes to SENSE, which is driven, so its parasitic does not load FB.",
+        "* 1.55 pF, about twice the FB node (0.6 pF of amplifier input plus the tree), so",
+        "* the feedback rises from 0.5 toward 0.7 above the string and tree corner, a lead",
+        "* that the no-load loop wants. The bottom plate goes to SENSE, which is driven, so",
+        "* its parasitic does not load FB.",
         f"xcff FB SENSE cap_cmim w={CFF_W} l={CFF_L}",
     ]
 

@@ -9,8 +9,10 @@ the test or run that covers it. Figures in R1 to R8, S1 and S2 come from the CI 
 sign-off run of 2026-12-25 with the core extracted from its layout (pass and sink schematic),
 unless marked otherwise. The runs outside CI are listed with their commands in
 ``doc/crossings.md``. Later rounds on the noise, the power-down mode, the drawn macro and fast
-load edges added R14 to R27. None of them is built yet, so their last column names the row or
-run that will cover each one once its part lands.
+load edges added R14 to R27. R14, R19 and R20 are built with the noise work, and R12, R13 and
+R23 say what it changed; the others are not built yet, so their last column names the row or
+run that will cover each one once its part lands. Figures of the noise work come from the
+sign-off run of 2026-12-25 on the resized amplifier, core extracted, unless marked otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -138,16 +140,21 @@ run that will cover each one once its part lands.
      - worst of 30 samples, 10 mA, trimmed at 1 mA: a load-tracking tail scales the fold and
        mirror offset with load, and the trimmed error exceeds 18 mV.
      - breaks vout_trimmed
-     - the amplifier's bias stays fixed: one PB unit of tail at every load.
-     - vout_trimmed on 30 samples at tt, slow_cold and fast_hot: 13.2 mV worst, extracted.
+     - the amplifier's bias stays fixed at every load: one PB unit of tail, three since the
+       noise work (R14). With the 1:1 top mirror of R14 a change of the tail no longer moves
+       the fold's balance.
+     - vout_trimmed on 30 samples at tt, slow_cold and fast_hot: 7.2 mV worst, extracted
+       (13.2 mV with the 1:4 mirror).
    * - R13
      - every corner, 10 mA: the own row amp_rejection computed beta gm1 R_dn, while the
        current that VIN drives into GATE is supplied through the 1:4 mirror as 2.5 gm1.
      - holds amp_rejection pending
-     - the amp bench prints beta 2.5 gm1 R_dn, and beside it the measured tracking of GATE
-       and the rejection that follows from it.
-     - amp_rejection: 45.4 to 49.7 dB against 56 (amp bench at five corners, schematic),
-       missed and pending. The rejection from the measured tracking reads 64.0 dB at tt
+     - the amp bench prints beta (1 + M)/2 gm1 R_dn with the mirror's measured ratio M (2.5
+       gm1 with the 1:4 mirror, gm1 with the 1:1 mirror of R14), and beside it the measured
+       tracking of GATE and the rejection that follows from it.
+     - amp_rejection: 54.6 to 59.0 dB against 56 with the 1:1 mirror and a 3 uA tail (amp
+       bench at five corners, schematic), missed at fast_hot alone and pending; it read 45.4
+       to 49.7 dB with the 1:4 mirror. The rejection from the measured tracking reads 64.0 dB at tt
        (amp bench, schematic) against 67.5 dB from the psrr bench (tt, 10 mA, 0 and 50 pF,
        extracted); the budget's own equation stays under the measurement, for the reason in
        the design notes. A 2 uA tail, longer cascodes and longer fold sinks were tried on the
@@ -161,11 +168,16 @@ run that will cover each one once its part lands.
        output through the pair's Gm, which the no-load loop holds down, so area alone stops
        near 150 uVrms.
      - the stretch row is missed until the loops are rebalanced
-     - larger fold sinks and mirror for their flicker, the mirror's pole kept three times above
-       the outer crossover, and gm1 raised with both loops rebalanced so that the no-load and
-       the 10 mA, 50 pF margins stay at 48 deg or more.
-     - not built yet: output_noise at every corner with the noise bench's share of the fold and
-       mirror devices, phase_margin and phase_margin_no_load.
+     - a 1:1 top mirror in place of 1:4, so the mirror side's noise reaches GATE once, with 12
+       uA a branch and a 3 uA tail (gm1 three times the landed, Gm at GATE 1.18 times); long
+       fold sinks (54/16 um) on a reference of their own length and a W/L 8 top mirror (49/6
+       um), for a low gm/I and little flicker; a 1 pF bypass on ncas; Cc split into 1.85 pF
+       direct and 1.85 pF behind 15 kohm, so the outer loop and the undershoot see 3.7 pF and
+       the inner loop at 10 mA 1.85 pF; C_FF 1.55 pF (design notes, Noise brought to the
+       stretch row).
+     - output_noise: 37.9 to 61.9 uVrms against 80, the stretch row met, and noise_fold_share
+       73.1 to 78.3%; phase_margin 52.0 deg, phase_margin_no_load 54.9 deg,
+       undershoot_from_no_load 172.6 mV (all extracted, five corners).
    * - R15
      - every corner, EN rising at 0.1 mA: the sink's rate detector trips on the wake-up and the
        GATE qualifier cancels little of its drive, so the sink pulls about 2.7 mA against the
@@ -200,17 +212,22 @@ run that will cover each one once its part lands.
      - fast_hot_1v8, 10 mA: the stretch needs gm1 about 2.4 to 3.1 times the present value,
        which the plain options pay for with Iq near 70 uA or a loaded margin near 40 deg.
      - the stretch row stays missed in this compensation
-     - each candidate costed on paper for Iq and both margins before it is simulated, and the
-       bound of 150 uVrms at every corner held with both margins at 48 deg and Iq at 60 uA.
-     - not built yet: output_noise, quiescent_current, phase_margin and phase_margin_no_load at
-       every corner.
+     - each candidate costed on paper for Iq and both margins before it is simulated (design
+       notes, The budget on paper). The 1:1 mirror keeps Gm near the landed one while the fold
+       devices' noise falls five times, so gm1 rose three times at no cost in Iq, and the
+       compensation was then rebalanced on the schematic.
+     - quiescent_current 54.6 uA, phase_margin 52.0 deg, phase_margin_no_load 54.9 deg,
+       output_noise 61.9 uVrms at worst (extracted, five corners).
    * - R20
      - 10 mA, 1.8 V, 2 uA tail: the noise trials scaled the mirror so far that its pole fell
        near 2.4 MHz against the 11.4 MHz that the rule asks.
      - margin, and the trial figures flatter the mirror
-     - every noise trial holds the mirror-pole rule, and the amplifier bench prints the mirror
-       node's pole.
-     - not built yet: the loop rows at every corner and the amplifier bench's mirror pole.
+     - every noise trial holds the mirror-pole rule but the two that repeat the area step of
+       the 1:4 mirror, which the design notes mark; the amplifier bench prints the mirror
+       node's pole. With the 1:1 mirror the node carries two gate loads in place of five.
+     - mirror_pole (stretch row, amp bench, schematic block): 5.3 to 6.9 MHz at the five
+       corners, against an outer crossover (loop bench, ugf_sense_mhz) of at most 1.14 MHz on
+       the schematic, 4.6 times over; the loop rows at every corner.
    * - R21
      - any corner, 10 mA after a 1 mA trim: SENSE tapped along the rail is seen by no row,
        since extraction joins VOUT, SENSE and CC into one node.
@@ -231,7 +248,10 @@ run that will cover each one once its part lands.
      - slow_cold, 1.8 V, wake-up: fold sinks six times larger add about 9 pC of gate charge on
        NB, which a wake-up restarts from VSS.
      - risks wake_up at slow_cold
-     - the wake-up budget counts NB's charge and the start-up kick is sized for it.
+     - the wake-up budget counts the sinks' gate charge and the start-up kick is sized for it.
+       The long sinks of R14 hang on their own reference node nfold (about 5.4 pF at tt), fed by
+       one PB unit, and no longer on NB, so the budget counts nfold's charge: about 4 pC, 3 to
+       6 us from that unit alone over the corners.
      - not built yet: wake_up at slow_cold and the bias settling time that the wake-up bench
        prints.
    * - R24

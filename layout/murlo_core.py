@@ -27,19 +27,19 @@ PAIR_FINGERS = 60            # each side of the input pair
 PAIR_FINGER_W = 10.0
 PAIR_L = 0.5
 PAIR_ROWS = 2
-PB_UNIT = (8.0, 2.0)         # PMOS unit of the PB mirror and the top mirror
+PB_UNIT = (8.0, 2.0)         # PMOS unit of the PB mirror
 NB_UNIT = (2.0, 2.0)         # NMOS unit of the NB mirror
-TAIL_UNITS = 1
-TOP_MIRROR_UNITS = 4         # xtop_o against the one unit of xtop_m
-SINK_O_FINGER = (10.0, 2.0)  # the output fold sink, four of them
-SINK_O_FINGERS = 4
-SINK_M_FINGER = (10.8, 2.0)  # the mirror-side fold sink, one finger in the middle
+TAIL_UNITS = 3
+TOP_FINGER = (12.25, 6.0)    # top mirror, four fingers a side
+TOP_PATTERN = "ommoommo"     # o for xtop_o, m for xtop_m
+SINK_FINGER = (13.5, 16.0)   # fold sinks, four fingers a side
+SINK_PATTERN = "omommomo"    # o for xsink_o, m for xsink_m
+SINK_REFERENCE = (4.0, 16.0)
 BIAS_MIRROR_UNITS = 4        # xm2 against the one unit of xm1
 WEAK_UNIT = (0.5, 50.0)      # one of the start-up's weak pull-up PMOS
 WEAK_UNITS = 4
 CASCODE_FINGER_W = 10.0
-CASCODE_M_FINGERS = 6
-CASCODE_O_FINGERS = 24
+CASCODE_FINGERS = 15         # each of xcas_m and xcas_o
 DIVIDER_UNITS = 216
 DIVIDER_TAP_TOP = 116        # units below the tap of code 0000
 TRIM_BITS = 4
@@ -49,13 +49,20 @@ DIVIDER_ROWS = 9             # odd, so that the taps in the middle stay inside o
 BIAS_RESISTOR_W = 0.5
 BIAS_RESISTOR_L = 142.0
 BIAS_RESISTOR_SEGMENTS = 5   # odd, so that its ends sit at the bottom and the top
-CAPACITORS = [               # side, top plate, bottom plate, from the bottom of the column
-    (22.7, "FB", "SENSE"),
+
+# capacitors, side, top plate, bottom plate, from the bottom of each column
+INNER_CAPACITORS = [         # beside the spine, so that FB and fold_o stay short
+    (32.0, "FB", "SENSE"),
+    (35.0, "fold_o", "CC"),
+    (35.0, "cc_slow", "CC"),
+]
+OUTER_CAPACITORS = [         # their plates cross under the inner column on Metal4
     (10.0, "su", "VSS"),
-    (43.0, "fold_o", "CC"),
+    (26.0, "ncas", "VSS"),
     (32.0, "NB", "VSS"),
     (32.0, "PB", "VIN"),
 ]
+ZERO_RESISTOR = (0.5, 29.0, "fold_o", "cc_slow")   # xrz, w, l, bottom end, top end
 
 # pitches and clearances (um)
 RAIL_W = 2.0                 # VIN, VSS and tail rails
@@ -70,8 +77,8 @@ SPINE_GAP = 0.4
 STACK_PITCH = 2.0            # devices stacked in one column
 
 # spines of vertical Metal3 trunks, from left to right; VSS sits between GATE and FB
-LEFT_SPINE = ["VIN", "PB", "NB", "su", "dead", "pcas", "bias_ncas", "bias_n2", "ncas", "mirror", "GATE", "VSS", "SENSE",
-              "FB", "fold_o", "fold_m", "tail"]
+LEFT_SPINE = ["VIN", "PB", "NB", "nfold", "su", "dead", "pcas", "bias_ncas", "bias_n2", "ncas", "mirror", "GATE", "VSS",
+              "SENSE", "FB", "fold_o", "fold_m", "tail"]
 RIGHT_SPINE = ["nr"] + [f"{name}{bit}" for bit in reversed(range(TRIM_BITS)) for name in ("n", "u", "tb", "t")]
 WIDE = {"VIN", "VSS"}
 RIGHT_PORTS = {"TRIM3", "TRIM2", "TRIM1", "TRIM0", "VREF", "NB", "GATE"}
@@ -485,47 +492,102 @@ def draw_bias_resistor(x):
     trunk_joins["nr"].append(nr_y)
 
 
-# capacitors in a column, plates to the left spine on Metal4
+# capacitors in two columns, plates to the left spine on Metal4
 
-def draw_capacitors(x):
-    y = 0.0
-    for side, top_net, bottom_net in CAPACITORS:
+def free_y(low, high, preferred, width, lines):
+    """The y nearest preferred in low..high where a Metal4 line of width clears lines, (y, width) each."""
+    steps = range(round((high - low) / 0.1) + 1)
+    for y in sorted((low + step * 0.1 for step in steps), key=lambda y: abs(y - preferred)):
+        if all(abs(y - other) >= (max(width, 1.2) + max(other_width, 1.2)) / 2 + 0.6 for other, other_width in lines):
+            return y
+    raise ValueError(f"no room for a plate line between {low:.1f} and {high:.1f}")
+
+
+def draw_column(x, capacitors, lines, plates):
+    """Capacitors stacked from the bottom at x; lines collects each Metal4 line, plates the ends of local ones.
+
+    A plate line that would cross an earlier column's line is moved along its plate edge.
+    """
+    y, crossing = 0.0, list(lines)
+    cc_tabs = []
+    for side, top_net, bottom_net in capacitors:
         place("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, x, y + 0.6)
         right = x + side
-        top_y, bottom_y = y + 0.6 + 0.75 * side, y + 0.6 + 0.25 * side
+        low, high = y + 1.6, y + side - 0.4
+        top_y = free_y(low, high, y + 0.6 + 0.75 * side, RAIL_W if top_net in WIDE else 0.6, crossing)
         box("TopMetal1", right - 1.0, top_y - 0.9, right + 4.2, top_y + 0.9)
         via("Metal4", "TopMetal1", right + 3.3, top_y, columns=2, rows=2)
-        box("Metal5", right, bottom_y - 0.6, right + 2.6, bottom_y + 0.6)
-        via("Metal4", "Metal5", right + 2.0, bottom_y, columns=2, rows=2)
-        for net, tab_x, tab_y in ((top_net, right + 3.3, top_y), (bottom_net, right + 2.0, bottom_y)):
+        tabs = [(top_net, right + 3.3, top_y)]
+        if bottom_net in LEFT_SPINE:
+            width = RAIL_W if bottom_net in WIDE else 0.6
+            bottom_y = free_y(low, high, y + 0.6 + 0.25 * side, width, crossing + [(top_y, 0.6)])
+            box("Metal5", right, bottom_y - 0.6, right + 2.6, bottom_y + 0.6)
+            via("Metal4", "Metal5", right + 2.0, bottom_y, columns=2, rows=2)
+            tabs.append((bottom_net, right + 2.0, bottom_y))
+        elif bottom_net == "CC":
+            bottom_y = y + 0.6 + 0.25 * side
+            box("Metal5", x - 0.6, bottom_y - 0.6, x - 2.6, bottom_y + 0.6)
+            via("Metal2", "Metal5", x - 2.0, bottom_y, columns=2, rows=2)
+            lines.append((bottom_y, 1.2))
+            cc_tabs.append(bottom_y)
+        for net, tab_x, tab_y in tabs:
             if net not in LEFT_SPINE:
+                plates[net] = (tab_x, tab_y)
+                lines.append((tab_y, 0.6))
                 continue
             width = RAIL_W if net in WIDE else 0.6
             horizontal("Metal4", tab_x, spine_x(net), tab_y, width)
-            via("Metal3", "Metal4", spine_x(net), tab_y, columns=3 if net in WIDE else 1,
-                rows=3 if net in WIDE else 1)
+            cuts = 3 if net in WIDE else 1
+            via("Metal3", "Metal4", spine_x(net), tab_y, columns=cuts, rows=cuts)
             trunk_joins[net].append(tab_y)
-        if bottom_net == "CC":
-            box("Metal5", x - 0.6, bottom_y - 0.6, x - 2.6, bottom_y + 0.6)
-            via("Metal2", "Metal5", x - 2.0, bottom_y, columns=2, rows=2)
-            horizontal("Metal2", 0.0, x - 2.0, bottom_y, 0.6)
-            label("CC", 0.2, bottom_y)
+            lines.append((tab_y, width))
         y += side + 1.2 + CAPACITOR_GAP
+
+    # both Cc bottom plates on one CC line out to the left edge
+    if cc_tabs:
+        vertical("Metal2", x - 2.0, min(cc_tabs), max(cc_tabs), 0.6)
+        horizontal("Metal2", 0.0, x - 2.0, min(cc_tabs), 0.6)
+        label("CC", 0.2, min(cc_tabs))
     return y
+
+
+def draw_zero_resistor(x, plates, lines):
+    """xrz standing beside the inner column, its top end level with the cc_slow plate."""
+    width, length, bottom_net, top_net = ZERO_RESISTOR
+    plate_x, top_y = plates[top_net]
+    bottom = top_y - 0.28 - length
+    place("rppd", {"w": f"{width:g}u", "l": f"{length:g}u"}, x, bottom)
+    centre, bottom_y = x + width / 2, bottom - 0.28
+    via("Metal1", "Metal4", centre, top_y, pads=("Metal2", "Metal3"))
+    horizontal("Metal4", plate_x, centre, top_y, 0.6)
+    via("Metal1", "Metal4", centre, bottom_y, pads=("Metal2", "Metal3"))
+    horizontal("Metal4", centre, spine_x(bottom_net), bottom_y, 0.6)
+    via("Metal3", "Metal4", spine_x(bottom_net), bottom_y)
+    trunk_joins[bottom_net].append(bottom_y)
+    lines.append((bottom_y, 0.6))
+
+
+def draw_capacitors():
+    """Inner column and xrz first, so that the outer column's plate lines can pass between theirs."""
+    lines, plates = [], {}
+    inner_top = draw_column(inner_x, INNER_CAPACITORS, lines, plates)
+    draw_zero_resistor(resistor_x, plates, lines)
+    outer_top = draw_column(outer_x, OUTER_CAPACITORS, lines, plates)
+    return max(inner_top, outer_top)
 
 
 # rows of the core
 
 def sink_row():
-    """Fold sinks as o o m o o between dummies, the NB 1:4 pair, the detector.
+    """Fold sinks interleaved between dummies, their reference diode, the NB 1:4 pair, the detector.
 
     Wide single fingers, because ngspice's operating point did not converge with 47 fingers of
     1 um in parallel on the fold nodes of the extracted core.
     """
-    dummy = unit("n", SINK_O_FINGER, "VSS", "VSS", "VSS")
-    outputs = [unit("n", SINK_O_FINGER, "fold_o", "NB", "VSS")] * SINK_O_FINGERS
-    half_o = SINK_O_FINGERS // 2
-    row = [dummy] + outputs[:half_o] + [unit("n", SINK_M_FINGER, "fold_m", "NB", "VSS")] + outputs[half_o:] + [dummy]
+    sides = {"o": "fold_o", "m": "fold_m"}
+    dummy = unit("n", SINK_FINGER, "VSS", "VSS", "VSS")
+    row = [dummy] + [unit("n", SINK_FINGER, sides[side], "nfold", "VSS") for side in SINK_PATTERN] + [dummy]
+    row.append(unit("n", SINK_REFERENCE, "nfold", "nfold", "VSS"))
     half = unit("n", NB_UNIT, "bias_n2", "NB", "nr", fingers=BIAS_MIRROR_UNITS // 2)
     return row + [half, unit("n", NB_UNIT, "NB", "NB", "VSS"), half, unit("n", NB_UNIT, "dead", "NB", "VSS")]
 
@@ -537,10 +599,10 @@ def cascode_row():
         Mos("n", 1.0, 16.0, 1, "bias_ncas", "bias_ncas", "VSS"),
         Mos("n", 1.0, 2.0, 1, "pcas", "NB", "VSS"),
         Mos("n", 1.0, 2.0, 1, "su", "dead", "VSS"),
-        Mos("n", CASCODE_FINGER_W, 0.5, CASCODE_M_FINGERS, "mirror", "ncas", "fold_m"),
-        Mos("n", CASCODE_FINGER_W, 0.5, CASCODE_O_FINGERS, "GATE", "ncas", "fold_o"),
+        Mos("n", CASCODE_FINGER_W, 0.5, CASCODE_FINGERS, "mirror", "ncas", "fold_m"),
+        Mos("n", CASCODE_FINGER_W, 0.5, CASCODE_FINGERS, "GATE", "ncas", "fold_o"),
         Mos("n", 7.5, 0.5, 2, "ncas", "ncas", "nstack"),
-        Mos("n", 2.0, 8.0, 1, "nstack", "ncas", "VSS"),
+        Mos("n", 2.0, 12.0, 1, "nstack", "ncas", "VSS"),
     ]
 
 
@@ -569,17 +631,21 @@ def divider_nmos(taps):
 
 
 def pmos_row():
-    """Top mirror (mirror unit in the middle, dummies at the ends), PB mirror, cascode bias, start-up, buffers.
+    """Top mirror interleaved between dummies, PB mirror, cascode bias, start-up, buffers.
 
     The weak pull-up is one column of long devices in series, its chain turning at alternate ends.
     """
+    sides = {"o": "GATE", "m": "mirror"}
+    top_dummy = unit("p", TOP_FINGER, "VIN", "VIN", "VIN")
+    row = [top_dummy] + [unit("p", TOP_FINGER, sides[side], "mirror", "VIN") for side in TOP_PATTERN] + [top_dummy]
+
+    # PB mirror, the tail units around the diode
     dummy = unit("p", PB_UNIT, "VIN", "VIN", "VIN")
-    outputs = [unit("p", PB_UNIT, "GATE", "mirror", "VIN")] * TOP_MIRROR_UNITS
-    half = TOP_MIRROR_UNITS // 2
-    row = [dummy] + outputs[:half] + [unit("p", PB_UNIT, "mirror", "mirror", "VIN")] + outputs[half:] + [dummy]
+    tail = unit("p", PB_UNIT, "tail", "PB", "VIN")
     row += [dummy, unit("p", PB_UNIT, "bias_n3", "PB", "VIN"), unit("p", PB_UNIT, "su", "PB", "VIN")]
-    row += [unit("p", PB_UNIT, "tail", "PB", "VIN")] * TAIL_UNITS
-    row += [unit("p", PB_UNIT, "PB", "PB", "VIN"), unit("p", PB_UNIT, "ncas", "PB", "VIN"),
+    half = TAIL_UNITS // 2
+    row += [tail] * (TAIL_UNITS - half) + [unit("p", PB_UNIT, "PB", "PB", "VIN")] + [tail] * half
+    row += [unit("p", PB_UNIT, "nfold", "PB", "VIN"), unit("p", PB_UNIT, "ncas", "PB", "VIN"),
             Mos("p", 4.0, 2.0, 1, "bias_ncas", "PB", "VIN")]
     row += [unit("p", PB_UNIT, f"n{bit}", "PB", "VIN") for bit in reversed(range(TRIM_BITS))] + [dummy]
     row += [
@@ -602,7 +668,7 @@ def pmos_row():
     return row
 
 
-# floor plan: capacitors, left spine, devices with the bias resistor right of the divider, right spine
+# floor plan: capacitors and xrz, left spine, devices with the bias resistor right of the divider, right spine
 
 def spine_positions_from(x, nets):
     positions = {}
@@ -613,9 +679,10 @@ def spine_positions_from(x, nets):
     return positions, x
 
 
-capacitor_x = 3.0
-capacitor_width = max(side for side, _, _ in CAPACITORS) + 6.0
-spine_positions, spine_end = spine_positions_from(capacitor_x + capacitor_width, LEFT_SPINE)
+outer_x = 3.0
+inner_x = outer_x + max(side for side, _, _ in OUTER_CAPACITORS) + 8.0
+resistor_x = inner_x + max(side for side, _, _ in INNER_CAPACITORS) + 5.0
+spine_positions, spine_end = spine_positions_from(resistor_x + ZERO_RESISTOR[0] + 2.0, LEFT_SPINE)
 x_devices = spine_end + 1.0
 divider_y = RAIL_W + 1.5
 sense_y = divider_y + (DIVIDER_ROWS - 1) * DIVIDER_ROW_PITCH + DIVIDER_UNIT_L + 1.4
@@ -645,7 +712,7 @@ def main():
     y = draw_row(rows[2], y, "VSS")
     y = draw_pair(y + 0.6)
     y = draw_row(rows[3], y + 1.2, "VIN", flip=True)
-    capacitors_top = draw_capacitors(capacitor_x)
+    capacitors_top = draw_capacitors()
 
     # trunks
     for net, ys in trunk_joins.items():

@@ -1,8 +1,9 @@
 """Model of murlo: output error against trim code, offset, and PSRR from the loop's small signals.
 
 Symbols follow the design notes. The loop has four nodes: VOUT, GATE, X (the source of the output
-cascode, which Cc drives) and FB. VIN is the only source, of 1 V. The production trim's choice
-of code is in murlo.trim, and the integration of the output noise in murlo.noise.
+cascode, which Cc drives) and FB. VIN is the only source, of 1 V. The top mirror's ratio is a
+parameter, read from the circuit. The production trim's choice of code is in murlo.trim, and the
+integration of the output noise in murlo.noise.
 """
 
 import math
@@ -14,7 +15,6 @@ from murlo.figures import FigureError, parse_line
 from murlo.trim import TARGET, tap_ratio
 
 VREF = 0.6
-MIRROR_RATIO = 4
 KELVIN_27C = 300.15
 
 
@@ -39,7 +39,10 @@ class Loop:
     tau_vin_gate: float   # that pole, s
     gm_mirror: float      # diode of the top mirror, S
     c_mirror: float       # mirror gate node, F
-    cc: float             # Cc, VOUT to X, F
+    mirror_ratio: float   # top mirror's current gain at DC
+    cc: float             # direct part of Cc, VOUT to X, F
+    cc_slow: float        # part of Cc behind Rz, F
+    r_z: float            # Rz, X to Cc_slow, ohm
     c_gate: float         # GATE's own capacitance besides the pass, F
     pass_gm: float
     pass_gds: float
@@ -139,6 +142,15 @@ def lagging_capacitance(low, high):
     return steady, lagging, tau
 
 
+def compensation(loop, s):
+    """Admittance of Cc from VOUT to X.
+
+    Y_cc = s Cc + s Cc_slow/(1 + s Rz Cc_slow), so Cc + Cc_slow well below 1/(2 pi Rz Cc_slow)
+    and Cc beside 1/Rz well above it. Rz's own capacitance to VSS is taken into c_x.
+    """
+    return s * loop.cc + s * loop.cc_slow / (1 + s * loop.r_z * loop.cc_slow)
+
+
 def cascode_conductances(loop):
     """The output cascode's gds and the rest of X's conductance, from R_dn and how X follows GATE.
 
@@ -152,33 +164,36 @@ def cascode_conductances(loop):
 def node_matrix(loop, s, pair=None):
     """Admittance matrices over (VOUT, GATE, X, FB), one a frequency, and the currents that VIN injects.
 
-    pair, when given, stands in for FB at the pair's gate, to open the outer loop.
+    The pair turns FB into gm1/2 at X and k(s) gm1/2 at GATE, with the mirror's gain
+    k(s) = k/(1 + s C_mirror/gm_mirror). At DC and through an ideal cascode GATE so sees
+    (k + 1)/2 gm1. pair, when given, stands in for FB at the pair's gate, to open the outer loop.
     """
     s = np.atleast_1d(s)
     gm_p = loop.pass_gm
     g_ds, g_x = cascode_conductances(loop)
     g_top, g_bottom = string_conductances(loop)
-    mirror = MIRROR_RATIO / (1 + s * loop.c_mirror / loop.gm_mirror)
+    y_cc = compensation(loop, s)
+    mirror = loop.mirror_ratio / (1 + s * loop.c_mirror / loop.gm_mirror)
     sink = s * loop.sink_cd * loop.sink_gd / (loop.sink_gd + s * loop.sink_cd)
     feed = g_top + s * loop.c_ff
 
-    # FB drives half of gm1 into X, the other half through the mirror into GATE
+    # FB drives gm1/2 into X, and gm1/2 through the mirror, times its ratio, into GATE
     pair_x = loop.gm1 / 2 * np.ones_like(s)
     pair_gate = mirror * loop.gm1 / 2
 
     # rows: currents out of VOUT, GATE, X, FB
     matrix = np.zeros(s.shape + (4, 4), dtype=complex)
-    matrix[:, 0, 0] = (loop.pass_gds + feed + sink
-                       + s * (loop.pass_cdb + loop.pass_cgd + loop.cc + loop.c_out + loop.c_load))
+    matrix[:, 0, 0] = (loop.pass_gds + feed + sink + y_cc
+                       + s * (loop.pass_cdb + loop.pass_cgd + loop.c_out + loop.c_load))
     matrix[:, 0, 1] = gm_p - s * loop.pass_cgd
-    matrix[:, 0, 2] = -s * loop.cc
+    matrix[:, 0, 2] = -y_cc
     matrix[:, 0, 3] = -feed
     matrix[:, 1, 0] = -s * loop.pass_cgd
     matrix[:, 1, 1] = 1 / loop.r_up + g_ds + s * (loop.pass_cgs + loop.pass_cgd + loop.c_gate)
     matrix[:, 1, 2] = -(loop.gm_c + g_ds)
-    matrix[:, 2, 0] = -s * loop.cc
+    matrix[:, 2, 0] = -y_cc
     matrix[:, 2, 1] = -g_ds
-    matrix[:, 2, 2] = loop.gm_c + g_ds + g_x + s * (loop.cc + loop.c_x)
+    matrix[:, 2, 2] = loop.gm_c + g_ds + g_x + y_cc + s * loop.c_x
     matrix[:, 3, 0] = -feed
     matrix[:, 3, 3] = feed + g_bottom + s * (loop.c_fb + loop.c_fb_vin)
     if pair is None:
@@ -248,9 +263,10 @@ class Matching:
     sink_o_current: float
     sink_o_gm: float
     sink_o_sigma_vt: float
-    mirror_current: float         # output side of the 1:4 mirror
+    mirror_current: float         # output side of the top mirror
     mirror_gm_per_amp: float      # gm/I of the mirror's devices
     mirror_sigma_vt: float        # the pair of mirror devices together
+    mirror_ratio: float           # current gain, output over input
 
 
 def pelgrom_sigma(a_vt, width, length):
@@ -261,13 +277,15 @@ def pelgrom_sigma(a_vt, width, length):
 def offset_parts(matching):
     """Input-referred offset sigmas at FB, V: the pair, the fold sinks and the top mirror.
 
-    A current error at GATE is cancelled by the pair through 2.5 gm1. The mirror-side sink's
-    error reaches GATE four times over.
+    A current error at GATE is cancelled by the pair through G = (k + 1)/2 gm1, with k the mirror
+    ratio (gm1 at 1:1). The mirror-side sink's error gm sigma_vt reaches GATE k times over, the
+    output-side sink's once, and the mirror's own error is I_out (gm/I) sigma_vt.
     """
-    transconductance = (MIRROR_RATIO / 2 + 0.5) * matching.gm1
+    ratio = matching.mirror_ratio
+    transconductance = (ratio + 1) / 2 * matching.gm1
     return {
         "pair": math.sqrt(2) * matching.pair_sigma_vt,
-        "sink_m": MIRROR_RATIO * matching.sink_m_gm * matching.sink_m_sigma_vt / transconductance,
+        "sink_m": ratio * matching.sink_m_gm * matching.sink_m_sigma_vt / transconductance,
         "sink_o": matching.sink_o_gm * matching.sink_o_sigma_vt / transconductance,
         "mirror": matching.mirror_current * matching.mirror_gm_per_amp * matching.mirror_sigma_vt
         / transconductance,

@@ -57,6 +57,18 @@ def pick_code(reading, target=TARGET, measured_code=MEASURED_CODE):
     return best
 
 
+def reading_window(target=TARGET, measured_code=MEASURED_CODE):
+    """Readings at the measured code that the trim can bring to within half a step of target.
+
+    A reading r predicts r k(code) at each code, so the range's ends are target/b and target/a,
+    where a and b are the end codes' factors stretched by half a step.
+    """
+    factors = [predicted_vout(1.0, code, measured_code) for code in CODES]
+    low_factor = factors[0] - (factors[1] - factors[0]) / 2
+    high_factor = factors[15] + (factors[15] - factors[14]) / 2
+    return target / high_factor, target / low_factor
+
+
 def code_bits(code):
     units_below(code)
     return [(code >> bit) & 1 for bit in (3, 2, 1, 0)]

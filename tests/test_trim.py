@@ -6,7 +6,7 @@ import pytest
 
 from murlo.figures import FigureError
 
-from murlo.trim import TrimError, code_bits, pick_code, predicted_vout, tap_ratio
+from murlo.trim import TrimError, code_bits, pick_code, predicted_vout, reading_window, tap_ratio
 
 
 def test_tap_table_ends():
@@ -112,3 +112,24 @@ def test_down_sweep_read_as_up_fails():
     bench = trim_bench()
     with pytest.raises(FigureError, match="trimmed_100u_0"):
         bench.check_grid(grid(bench, "3.3 1.8 -0.75"), "trimmed", "1.8 3.3 0.75")
+
+
+def test_reading_window_ends_by_hand():
+    # code 1111 lifts a reading by 108/101, code 0000 lowers it by 108/116, half a step past each
+    high_factor = 108 / 101 + (108 / 101 - 108 / 102) / 2
+    low_factor = 108 / 116 - (108 / 115 - 108 / 116) / 2
+    low, high = reading_window()
+    assert low == pytest.approx(1.2 / high_factor)
+    assert high == pytest.approx(1.2 / low_factor)
+
+
+@pytest.mark.parametrize("inside", [True, False])
+def test_reading_window_agrees_with_pick_code(inside):
+    low, high = reading_window()
+    step = -1e-6 if inside else 1e-6
+    for reading in (low - step, high + step):
+        if inside:
+            pick_code(reading)
+        else:
+            with pytest.raises(TrimError):
+                pick_code(reading)

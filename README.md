@@ -45,14 +45,16 @@ failures met on the way are in the [design notes](doc/design_notes.md) and the
 
 The core (bias, amplifier with Cc, divider with C_FF, the tree and the trim buffers) is drawn by
 `layout/murlo_core.py` in KLayout from the kit's SG13_dev PCells: `make layout` writes
-`build/gds/murlo_core.gds` and the PNG above. It is 261.7 by 172.3 um as the script draws it.
-The capacitors stand in a column on the left, beside a spine of vertical Metal3 trunks; the
-devices sit in rows over
-their VIN or VSS rails: the divider's serpentine of nine rows with a dummy at each row end and
-the bias resistor beside it, the tree switches over their taps, the fold sinks drawn o o m o o
-between dummies, the cascodes, the input pair as a common centroid in two rows (ABBA over
-BAAB) with a dummy finger at each end, and the PMOS mirrors. The pass device and the sink are
-not drawn; they stay schematic with their wire loads.
+`build/gds/murlo_core.gds` and the PNG above. It is 359.1 by 179.8 um as the script draws it.
+The capacitors stand in two columns on the left, beside a spine of vertical Metal3 trunks. C_FF
+and both halves of Cc sit next to the spine with the Cc resistor, so FB and fold_o stay short,
+and the decoupling capacitors stand outside them. The devices sit in rows over their VIN or VSS
+rails: the divider's serpentine of nine rows with a dummy at each row end and the bias resistor
+beside it, the tree switches over their taps, the fold sinks interleaved as o m o m m o m o
+between dummies, the cascodes, the input pair as a common centroid in two rows (ABBA over BAAB)
+with a dummy finger at each end, and the PMOS row with the top mirror interleaved as
+o m m o o m m o between dummies. The pass device and the sink are not drawn; they stay schematic
+with their wire loads.
 
 `signoff/murlo_core.toml` holds the core alone: the kit's DRC, LVS against the four schematic
 files and extraction, with one short row (the current from VIN after a ramp, SENSE held at

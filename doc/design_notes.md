@@ -152,9 +152,8 @@ stays open in the pending list.
 
 ## Noise
 
-The stretch row reads 140 uVrms at tt, against 80. It was 85 uVrms before the tail was halved.
-The fold sinks and mirror devices are small strong-inversion units, so their flicker noise
-is likely the larger part; this has not been broken down yet.
+The stretch row read 140 uVrms at tt, against 80, and 85 uVrms before the tail was halved.
+The entry below (Noise brought to the stretch row) breaks it down and mends it.
 
 ## Fold sinks of two finger widths
 
@@ -527,3 +526,223 @@ also holds the 10 figures of the new row model_psrr_1k_agreement. The 29 are:
 
 No row changed its verdict: every row met before is met after, and sink_speedup and
 amp_rejection stay missed as before (1.02 and 45.4 dB worst).
+
+## Noise brought to the stretch row
+
+The landed amplifier gave 278.6 uVrms at tt and 339.8 uVrms at fast_hot_1v8 on the schematic
+(355 uVrms on the extracted core), so the stretch row of 80 uVrms was missed 3.5 to 4.4 times.
+One noise run with a summary at tt (schematic, 10 mA, 1.8 V, 10 Hz to 100 kHz, at commit
+c2037bb) splits it as follows; each share is of the square of the total.
+
+| Device | Size, current | Output noise, uVrms | Share | Of it flicker |
+|---|---|---|---|---|
+| xsink_m, mirror-side fold sink | 10.8/2 um, 5 uA | 209.4 | 56.6% | 89% |
+| xtop_m, mirror diode | 8/2 um, 4.5 uA | 128.1 | 21.2% | 82% |
+| xsink_o, output fold sink | 40/2 um, 18.5 uA | 100.9 | 13.1% | 89% |
+| xtop_o, output mirror | 32/2 um, 18 uA | 64.2 | 5.3% | 81% |
+| xm1 of the bias | 2/2 um, 1 uA | 35.5 | 1.6% | 90% |
+| input pair, each | 600/0.5 um, 0.5 uA | 20.7 | 0.6% | 6% |
+| total | | 278.6 | | |
+
+### The budget on paper
+
+Take M for the top mirror's ratio, I_o for the output branch's current, I_t for the tail and
+gm1 = I_t/(2 n U_T) for each pair device in weak inversion. Then:
+
+- GATE sees the pair through Gm = (1 + M) gm1/2, 2.5 gm1 with the landed 1:4 mirror.
+- A fold or mirror device's noise current reaches GATE once on the output side and M times on
+  the mirror side, and refers to the input divided by Gm. At a fixed gm/I a device's current
+  noise power goes as its current, and the mirror side carries I_o/M, so these four devices
+  give an input noise power in proportion to I_o (M + 1)/Gm^2.
+- The outer loop crosses over near beta Gm/(2 pi Cc), which must stay under the output pole
+  at no load, where the pass carries only the divider's 15 uA. This is the no-load margin.
+- The inner loop at 10 mA and 50 pF crosses over higher as Cc grows, and must stay under the
+  Cc path's pole gm_c/(2 pi (Cc + C_X)), with gm_c in proportion to I_o. This is the loaded
+  margin.
+- On a large error the static current into GATE is (1 + M) I_t/2 = 2 n U_T Gm either way,
+  with Cc's displacement current on top of the pull-down. This sets the undershoot from no
+  load.
+- The amplifier draws I_t + I_o (1 + 1/M) and 1 uA of cascode bias from VIN.
+
+Against the landed values (M = 4, I_o = 18 uA, I_t = 1 uA, Cc = 2.8 pF), each candidate costs
+as follows. Fold noise is the power of the four devices at the same gm/I and area.
+
+| Candidate | Gm | Fold noise power | Iq | No-load margin | Loaded margin |
+|---|---|---|---|---|---|
+| tail 2.4 times | 2.4 times | 1/5.8 | +1.4 uA | lost: the crossover moves 2.4 times up | unchanged |
+| tail and Cc 2.4 times | 2.4 times | 1/5.8 | +1.4 uA | held | lost: the inner crossover moves up 2.4 times and the Cc pole down 2.4 times |
+| minimum load 2.4 times, with the larger tail | 2.4 times | 1/5.8 | +21 uA, about 70 uA in all | held | unchanged |
+| mirror 1:2, I_o 18 uA, tail 1.67 uA | unchanged | 0.6 | +5.2 uA | unchanged | unchanged |
+| mirror 1:1, I_o 9 uA, tail 2.5 uA | unchanged | 0.2 | -3.5 uA | unchanged | lower, gm_c halved |
+| mirror 1:1, tail 2.5 uA at 0 mA rising to 6 uA above 0.1 mA | 2.4 times above 0.1 mA | 0.2/2.4^2 there | +0.5 uA | unchanged | unchanged |
+
+Only the 1:1 mirror reaches the row on paper without Iq or a margin. At the same Gm the four
+devices' noise power falls five times, and their flicker can be cut by area, because the
+mirror node then carries two gate loads in place of five, so its pole stays high (R20). Its
+price is gm_c at half the current, which the compensation had to make up. With the 1:1 mirror
+a change of the tail no longer moves the fold's balance, so the tail that follows the load
+(the last row) would not shift the offset with the load (R12). It was kept in reserve and not
+simulated.
+
+### Trials on the schematic
+
+Scratch copies of the amplifier, schematic, runs of 2026-12-25. The noise is at 10 mA and
+1.8 V. The loaded margin is at slow_cold, 10 mA, 50 pF and 3.3 V, the no-load margins at
+slow_cold_bcs and at ff, -40 C, 0 mA, 50 pF and 1.8 V, and the undershoot from no load is the
+worse of fast_hot and fast_hot_1v8 at 50 pF and 1.8 V. A dash is a case not run.
+
+| Trial | Noise tt / fast_hot_1v8, uVrms | Loaded, deg | No-load, deg | ff -40 C, deg | Undershoot from no load, mV |
+|---|---|---|---|---|---|
+| landed | 278.6 / 339.8 | 47.1 | 53.8 | 54.3 | 186 |
+| fold sinks 6 times in W and L, mirror 3 times, the sinks on a reference of their own length | 128.0 / 160.0 | 45.6 | 43.1 | 42.8 | - |
+| the same, tail 2 uA | 71.0 / 88.2 | 45.3 | 23.0 | 22.7 | - |
+| the same, tail 2 uA and Cc doubled | 71.4 / 88.7 | 34.0 | 53.4 | 52.9 | - |
+| mirror 1:1, 9 uA a branch, tail 2.5 uA, landed areas | 126.4 / 153.5 | 37.3 | 57.7 | 58.2 | - |
+| the same, 12 uA a branch | 143.3 / 174.0 | 39.2 | 58.1 | 58.6 | - |
+| mirror 1:2, 12 uA in the output branch, tail 1.67 uA | 176.9 / 215.0 | 41.4 | 56.7 | 57.2 | - |
+| mirror 1:1, 9 uA, ncas bypassed by 2 pF | 126.4 / 153.5 | 40.1 | 59.8 | 60.1 | - |
+| the same, sinks 44/12 um and mirror 16/6 um, Cc 2.0 pF | 55.1 / 68.0 | 52.0 | 47.1 | 47.3 | - |
+| the same, mirror 40/6 um, Cc 2.2 pF, C_FF 1.55 pF | 54.9 / 67.7 | 49.4 | 50.7 | 51.4 | - |
+| the same, sinks 44/24 um, tail 2.25 uA, Cc 2.1 pF | 55.1 / 68.1 | 50.7 | 51.8 | 52.4 | 222 |
+| the same, tail 3 uA, Cc 2.8 pF | 43.5 / 53.4 | 43.9 | 53.1 | 54.0 | 170 |
+| the same, Cc split into 1.85 pF direct and 1.85 pF behind 15 kohm | 43.7 / 53.6 | 51.6 | 51.7 | 52.9 | 169 |
+| the same, 12 uA a branch | 47.3 / 58.2 | 52.3 | 53.1 | 54.3 | 167 |
+| kept: sinks 54/16 um, ncas bypass 1 pF | 49.5 / 60.9 | 52.4 | 53.8 | 54.9 | 167 |
+
+The three trials of the area step with the 1:4 mirror (its mirror scaled three times) break
+the mirror-pole rule of R20, as the trials before the review did. Every trial with the 1:1
+mirror holds it.
+
+The area step alone removed most of the flicker and stopped near 130 to 160 uVrms, where the
+channel noise of the fold and mirror devices was left. The 1:1 mirror halved that at the
+same Gm, and long devices at a high overdrive (a low gm/I) halved it again. Three things went
+wrong on the way, each in an entry below: the 1:1 mirror cost the loaded margin, the high
+overdrive of the top mirror lowered GATE's ceiling, and the smaller Cc lost the undershoot
+from no load.
+
+### The amplifier kept
+
+| Device | Landed | Kept | Why |
+|---|---|---|---|
+| top mirror | 1:4, 8/2 and 32/2 um, 4.5 and 18 uA | 1:1, 49/6 um each, 12 uA | the mirror side's noise reaches GATE once, W/L 8 for the ceiling, 6 um for flicker |
+| tail | 1 uA | 3 uA | Gm at GATE 1.18 times the landed, for the noise and the pull-down |
+| fold sinks | 10.8/2 and 40/2 um on NB | 54/16 um each on nfold, 13.5 uA | a low gm/I and 860 um2 each |
+| sink reference | none | one PB unit into a 4/16 um diode (nfold) | a 16 um sink does not copy NB's 2 um unit |
+| cascodes | 60 and 240/0.5 um | 150/0.5 um each | equal density at equal current |
+| cascode bias | 2/8 um triode device | 2/12 um | about 0.3 V on nstack for the long sinks |
+| ncas bypass | none | 1 pF | see the loaded margin below |
+| Cc | 2.8 pF | 1.85 pF direct and 1.85 pF behind 15 kohm | see the undershoot below |
+| C_FF | 0.77 pF | 1.55 pF | a lead in the no-load loop, worth about 1 deg there |
+
+gm1 is 38.3 uS at tt (amp bench, schematic), 2.96 times the landed 12.97 uS, and Gm at GATE
+1.18 times the landed. The mirror node's pole reads 5.3 to 6.9 MHz at the five corners against
+an outer crossover of at most 1.14 MHz (amp and loop benches, schematic, runs of 2026-12-25),
+4.6 times over, where R20 asks three. The quiescent current reads 54.9 uA at tt and 3.3 V on
+the schematic against 49.5 uA landed, 5.1 uA under the limit for the blocks still to come.
+The rejection budget's own row, beta (1 + M)/2 gm1 R_dn, reads 54.6 to 59.0 dB against 45.4 to
+49.7 dB, and still misses 56 dB at fast_hot.
+
+The same noise run at tt after the change (schematic, 10 mA, 1.8 V, the noise bench's summary):
+
+| Device | Output noise, uVrms | Share | Of it flicker |
+|---|---|---|---|
+| xtop_o | 22.4 | 20.5% | 38% |
+| xtop_m | 22.4 | 20.4% | 38% |
+| xsink_o | 20.7 | 17.6% | 25% |
+| xsink_m | 20.7 | 17.5% | 25% |
+| input pair, each | 12.7 | 6.6% | 16% |
+| rppd resistors, thermal | 11.9 | 5.8% | 0% |
+| total | 49.5 | | |
+
+The four fold and mirror devices make 76.0% of the power (fold_share_pct), against 96.2%
+before. The noise is now mostly channel noise, and the next step down would be the tail
+that follows the load, above.
+
+The fold sinks now hang on nfold, about 5.4 pF of gate (tt, at the operating point), charged by
+one PB unit of 0.72 to 1.38 uA over the corners, and NB carries only the bias's own devices
+and the sink's small ones. A wake-up from VSS (R23) must lift nfold by about 0.75 V, which
+takes about 3 to 6 us from that unit alone, so the power-down work counts nfold's charge in
+its wake-up budget, as it was to count NB's.
+
+## The 1:1 mirror cost the loaded margin
+
+With the 1:1 mirror at 9 uA a branch and the landed Cc, the loaded margin (slow_cold, 10 mA,
+50 pF, 3.3 V) fell from 47.1 to 37.3 deg, and to 42.2 deg at 18 uA a branch, where gm_c was the
+landed one. So half of the loss was gm_c and half the mirror itself. Cc's current moves X,
+the output cascode's source, and the cascode's gate capacitance carries that onto ncas, which
+drives the mirror-side cascode. The 1:4 mirror's pole, near 22 MHz, filtered this path; the
+1:1 mirror passes it at full gain near the inner crossover. A capacitor on the mirror node
+made it worse (43.9 deg fell to 43.2 and 42.4 deg with 0.5 and 2 pF), a bypass of ncas to VSS
+helped: 2 pF gave 2.8 deg at 9 uA a branch, and 1 pF gave 1.2 deg loaded and 3.0 deg at no
+load in the kept amplifier. That has 1 pF, 12 uA a branch, and a direct Cc of 1.85 pF.
+
+## GATE's ceiling with a slow top mirror
+
+With the top mirror at 16/6 um (W/L 2.7, about 0.35 V of overdrive at 9.75 uA), GATE reached
+only 0.229 V under VIN at fast_hot (amp bench, schematic), against 0.170 V landed, and the
+no_load row read 100.0 mV at fast_hot and 3.3 V: at 0 mA the pass leaked more than the
+divider draws and VOUT climbed. The top mirror is now W/L 8 (49/6 um), so GATE reaches 0.154
+V under VIN at fast_hot and no_load reads 11.6 mV (schematic). The longer, wider devices keep
+the flicker where it was (gm^2 over area is the same) and add channel noise (54.9 against 55.1
+uVrms at tt with 40/6 um).
+
+## The undershoot from no load with a smaller Cc
+
+To hold the loaded margin Cc fell to 2.1 pF with a 2.25 uA tail, and the undershoot on a 0 to
+10 mA step grew to 222 mV at fast_hot, 50 pF, 1.8 V, over its limit of 200. GATE must fall
+about 0.45 V on that step, and the amplifier pulls it down with the static (1 + M) I_t/2,
+2.25 uA here, and with Cc's displacement current. A 3 uA tail with a 2.8 pF Cc held 170 mV but
+left 43.9 deg of loaded margin. The fix splits Cc: 1.85 pF goes to X directly, and another
+1.85 pF goes through 15 kohm of rppd. Below about 6 MHz the two act as one, for the outer loop
+at no load and for the step, while near the inner crossover at 10 mA (about 40 MHz) the second
+half is a resistor of 15 kohm beside the direct one's 2 kohm and drops out of the inner loop.
+With the split, the 3 uA tail gives 169 mV and 51.6 deg. The series resistor's noise reaches X
+through 1.85 pF, about 20 fA/rtHz at 100 kHz, far under the fold's.
+
+## The release to no load at slow_cold_bcs
+
+After the change, the 10 to 0 mA release at slow_cold_bcs, 0 pF and 1.8 V overshoots 186 mV on
+the schematic against 139 mV landed, under its limit of 200. The loop now follows the first
+part of the 1 us edge, so VOUT rises slower there and the sink's rate detector trips only
+near the end of the edge, where the pass's current falls fastest: the sink peaks at 0.90 mA
+against 1.18 mA landed (scratch runs of load_step, schematic). Neither the split of Cc nor a
+larger branch current moved it (183 to 190 mV). It is left for the sink's rework for fast
+edges, which is the next step. sink_speedup reads 0.95 to 1.22 on the schematic, against 1.03
+at worst landed, and stays pending.
+
+## NaN on the supply ramp, again
+
+The new netlist moved the ramped benches' failures about, as the entry NaN on the supply ramp
+expects. On the extracted core the quiescent run at tt and 3.3 V stopped at 7.6 us, inside the
+ramp, with "trouble with node vref". The step guard's edges now come every 25 ns in place of
+50, which holds the step near 5 ns through the first 20 us; that run then passed. On the
+schematic the dropout sweep at slow_cold lost its operating point at VIN = 1.184 V, long after
+the regulator had dropped out at 1.34 V, and the run counted as failed. The sweep now stops at
+1.2 V, under every dropout point that the row can judge.
+
+## Untrimmed spread and the trim range
+
+Before the noise work, 30 mismatch samples at tt put about 27 mV of sigma on the untrimmed
+output, almost all of it from current mismatch of the small fold sinks and the top mirror
+(referred through 2.5 gm1 and, on the mirror side, four times over), against about 0.6 mV from
+the pair. The trim corrects readings from 1.1167 to 1.2945 V at code 1000 (murlo.trim's
+reading_window), so a part whose reading lies past either end cannot be trimmed. `make offset`
+reads the production trim's reading (code 1000, 1.8 V, 1 mA, 27 C, with each corner's process
+and mismatch) on 200 samples at tt, slow_cold and fast_hot, seeded apart from CI (seed 7), on
+the extracted core, and `python3 -m murlo.offset` gives each corner's spread against that
+range. We ran it on the landed design (commit c2037bb with the new bench added, 2026-12-25) and
+on the resized amplifier (2026-12-25):
+
+| Corner | Sigma before, mV | Worst before, mV | Margin before, sigmas | Sigma after, mV | Worst after, mV | Margin after, sigmas |
+|---|---|---|---|---|---|---|
+| tt | 27.23 | -61.0, +79.6 | 3.1 | 2.56 | -4.1, +7.7 | 33.3 |
+| slow_cold | 28.27 | -64.1, +82.1 | 3.0 | 2.65 | -4.4, +8.0 | 32.3 |
+| fast_hot | 26.12 | -57.8, +76.9 | 3.3 | 2.47 | -3.8, +7.4 | 34.6 |
+
+The margin is the distance from the mean to the nearer end of the range over sigma. Before,
+this draw of 600 samples happened to hold none past the range, but at 3.0 to 3.3 sigmas about
+one part in 800 lies past it on one side (an earlier draw of 200 samples a corner found two).
+After, every sample lies inside with 32 sigmas or more to spare: the sinks (860 um2 each)
+and the top mirror (294 um2 each) have 11 to 18 times the landed area, and the 1:1 mirror no
+longer weighs the mirror side four times. The model's offset part reads 1.91 to 2.39 mV of
+sigma at VOUT (model bench, schematic), against 2.47 to 2.65 mV from the samples.
