@@ -21,15 +21,21 @@ matters most. Every device is an sg13_hv MOS, an rppd resistor or a cap_cmim cap
      core = bias + error amplifier + Cc + divider
 ```
 
-The amplifier drives GATE from a 1:4 PMOS mirror referred to VIN, so GATE follows VIN at low
-frequency and the pass device sees little supply ripple. Its input pair runs on a fixed 1 uA
-tail, and its single compensation capacitor Cc (2.8 pF) runs from VOUT into the source of the
-output-side NMOS cascode, which splits the GATE and VOUT poles without a right-half-plane zero.
+The amplifier drives GATE from a 1:1 PMOS mirror referred to VIN, so GATE follows VIN at low
+frequency and the pass device sees little supply ripple. The mirror is 1:1, and not the usual
+1:4, because the mirror side's noise reaches GATE times the ratio: with 12 uA in each branch,
+long fold sinks on a reference of their own length and a 3 uA tail, the output noise from 10 Hz
+to 100 kHz reads 38 to 62 uVrms over the corners, inside the stretch row's 80. The compensation
+runs from VOUT into the source of the output-side NMOS cascode, which splits the GATE and VOUT
+poles without a right-half-plane zero. It is split in two: 1.85 pF goes there directly and
+another 1.85 pF through 15 kohm, so the outer loop at no load and the pull-down on a rising load
+see 3.7 pF while the fast inner loop at 10 mA sees only the direct half.
 The divider is a 216-unit rppd string of 80 kohm, so it is also the minimum load: the pass
 carries its 13.7 to 16.7 uA at 0 mA (divider bench at the five corners, schematic, last CI run
 of 2026-12-25), which holds the loop's margin at no load. It takes one of 16 taps to FB
-through a tree of NMOS switches, and C_FF from SENSE to FB keeps the feedback a 0.5 divider at
-the loop's frequencies whatever the switches' resistance. The bias is a cascoded beta
+through a tree of NMOS switches, and C_FF (1.55 pF) from SENSE to FB keeps the feedback a
+capacitive divider at the loop's frequencies whatever the switches' resistance, with a little
+lead at no load. The bias is a cascoded beta
 multiplier whose start-up has no zero-current state at DC: a weak always-on pull-up lifts a
 node that turns the start-up on until the bias runs. The sink turns on when VOUT rises faster
 than about 0.07 V/us, through a 2 pF capacitor into a current comparator, but only while a

@@ -6,8 +6,12 @@ the crossings between them, and a few cases at the top level that the CI rows do
 configuration and adds the decks `dropout_ramp`, `trim_step` and `loop_sink_on` and the row
 `phase_margin_mismatch`. Every regulator run simulates the core extracted from its layout with
 the pass and the sink schematic; the block benches (bias, amp, divider) simulate their block's
-schematic. All runs below were made on 2026-12-25 from the circuits of the CI sign-off run of
-that day, and their folders are under `build/crossings/`, which is not committed.
+schematic. The runs below were made again on 2026-12-26 with `make -i crossings` at commit
+0d23c24, the resized amplifier of the noise work (design notes, Noise brought to the stretch
+row), and their folders are under `build/crossings/`, which is not committed. `make crossings`
+stops at its first line that misses a row, and amp_rejection, which is pending, misses at ss
+and 85 C, so the target ran with make's -i to reach every line. The shunt conductance and the
+ramp fault's deck below were not run again.
 
 ## Blocks at the crossings
 
@@ -17,21 +21,21 @@ corner to the transistors (slow_cold_bcs, fast_hot_1v8).
 
 | Case | Command | Figures (schematic blocks) | Mended |
 |---|---|---|---|
-| ff, -40 C, 1.8 and 3.3 V | `signoff sim runs/crossings.toml bias amp divider --corner fast_hot --at temp=-40 --at vdd=1.8,3.3 --samples 0` | bias: 0.962 and 0.968 uA a branch, start-up 13.0 and 11.0 us, start-up pull-up 66 and 306 nA; amp: gm1 16.9 and 17.0 uS, amp_rejection 51.0 and 48.5 dB; divider: trim_skew 8.1 ns, tree 6.5 and 2.4 kohm, C_FF ratio 0.497 at 1 MHz | nothing; amp_rejection is missed here as at every corner (pending) |
-| ss, 85 C, passives wcs and bcs | `... bias amp divider --corner slow_cold,slow_cold_bcs --at temp=85 --samples 0` | bias: 1.04 and 1.42 uA a branch, start-up 11.6 and 14.2 us; amp: gm1 10.6 uS, amp_rejection 46.9 dB; divider: trim_skew 5.9 ns, tree 16.8 kohm, C_FF ratio 0.502 and 0.497 | nothing; amp_rejection missed (pending) |
-| passives opposite: slow_cold_bcs, fast_hot_1v8 | `... bias amp divider --corner slow_cold_bcs,fast_hot_1v8 --samples 0` | bias: 0.989 and 1.018 uA a branch, start-up 14.2 and 11.1 us; amp: amp_rejection 49.7 and 48.5 dB; divider: trim_skew 5.3 and 8.7 ns, tree 9.5 and 11.5 kohm | nothing; amp_rejection missed (pending) |
+| ff, -40 C, 1.8 and 3.3 V | `signoff sim runs/crossings.toml bias amp divider --corner fast_hot --at temp=-40 --at vdd=1.8,3.3 --samples 0` | bias: 0.962 and 0.968 uA a branch, start-up 13.0 and 11.0 us, start-up pull-up 66 and 306 nA; amp: gm1 50.7 and 51.1 uS, amp_rejection 63.5 and 59.4 dB, mirror pole 6.8 MHz; divider: trim_skew 8.1 ns, tree 6.5 and 2.4 kohm, C_FF ratio 0.513 and 0.509 at 1 MHz | nothing |
+| ss, 85 C, passives wcs and bcs | `... bias amp divider --corner slow_cold,slow_cold_bcs --at temp=85 --samples 0` | bias: 1.04 and 1.42 uA a branch, start-up 11.6 and 14.2 us; amp: gm1 31.2 uS, amp_rejection 52.8 dB, mirror pole 5.4 MHz; divider: trim_skew 5.9 ns, tree 16.8 kohm, C_FF ratio 0.554 and 0.528 | nothing; amp_rejection missed (pending) |
+| passives opposite: slow_cold_bcs, fast_hot_1v8 | `... bias amp divider --corner slow_cold_bcs,fast_hot_1v8 --samples 0` | bias: 0.989 and 1.018 uA a branch, start-up 14.2 and 11.1 us; amp: amp_rejection 59.0 and 56.9 dB, mirror pole 6.9 and 5.3 MHz; divider: trim_skew 5.3 and 8.7 ns, tree 9.5 and 11.5 kohm | nothing |
 
 ## The regulator at the crossings and outside the rows
 
 | Case | Command | Figures (extracted core) | Mended |
 |---|---|---|---|
-| Loop at VIN = 1.5 V, slow_cold, 10 mA, 0 and 50 pF | `signoff sim runs/crossings.toml loop --corner slow_cold --at vdd=1.5 --at iload=10m --at cload=0,50p --samples 0` | 50 pF: 84.8 deg (GATE probe; the pass is near triode and the inner loop crosses at 31 MHz), 93.2 deg at SENSE. 0 pF: no figure; the operating point failed (Newton, gmin and source stepping, then the transient fallback) | not mended: the 0 pF case has no figure; the circuit at DC does not depend on the capacitor, so it is ngspice's operating point that fails here. Three scratch runs of the same case on 2026-12-25 did not mend it: the transient fallback over 300 us in 1 us steps failed again at vref, 200 gmin and source steps failed before it, and rshunt=1e8 converged, but to the state with the regulator off (VOUT 0 V) |
-| Slow VIN ramp down through dropout and back, slow_cold, 10 mA | `... dropout_ramp --corner slow_cold --samples 0` | dropout 122.0 mV going down and 122.8 mV coming back, VOUT 19.6 mV above its final value on the recovery | nothing |
-| Live TRIM change 0111 to 1000 at 3.3 V | `... trim_step --corner tt,slow_cold,fast_hot --at vdd=3.3 --samples 0` | the 11.0 mV step overshoots its new value by 18.7, 21.1 and 17.3 mV and settles within 1 mV in 1.9, 2.2 and 1.7 us; it never dips below the old value | nothing; no row holds this case (R8) |
-| Loop with the sink held at its peak (0.92 V on its gate), 0 mA, 0 and 50 pF, 1.8 V | `... loop_sink_on --corner tt,slow_cold_bcs,fast_hot_1v8 --at vdd=1.8 --at iload=0 --at cload=0,50p --samples 0` | the sink draws 1.07, 0.57 and 1.63 mA; margin 81.6 and 63.5 deg (tt), 78.6 and 71.4 deg (slow_cold_bcs), 84.2 and 57.9 deg (fast_hot_1v8) at 0 and 50 pF | nothing |
-| Load steps at ff, -40 C, 1.8 and 3.3 V | `... load_step --corner fast_hot --at temp=-40 --at vdd=1.8,3.3 --samples 0` | every load_step row met: undershoot 104.5 mV, overshoot 103.8 mV, settling 1.69 us, undershoot from 0 mA 139.1 mV, sink at rest 13 fA; sink_speedup 1.12 to 1.40 | nothing; sink_speedup missed as at every corner (pending) |
-| Load steps at ss, 85 C | `... load_step --corner slow_cold,slow_cold_bcs --at temp=85 --samples 0` | every load_step row met: undershoot 138.5 mV, overshoot 186.8 mV (slow_cold_bcs, 50 pF, 1.8 V), settling 1.97 us, overshoot to 0 mA 186.2 mV, undershoot from 0 mA 193.0 mV, settling to 0 mA 2.06 us, sink at rest 29 pA; sink_speedup 1.29 to 1.47 | nothing; the overshoots are the closest to their limit of all the load_step runs, and sink_speedup is missed (pending) |
-| Phase margin on 30 mismatch samples, 0 and 0.1 mA, 50 pF, 1.8 V, tt and slow_cold_bcs | `... loop --samples 30 --corner tt,slow_cold_bcs --at vdd=1.8 --at iload=0,100u --at cload=50p` | 30 samples at each of the four cases: 0 mA 58.2 to 65.9 deg (tt) and 54.6 to 64.8 deg (slow_cold_bcs); 0.1 mA 73.9 to 78.0 deg (tt) and 73.9 to 78.7 deg (slow_cold_bcs) | nothing; the worst sample, 54.6 deg, is 2.3 deg under the nominal 56.9 deg |
+| Loop at VIN = 1.5 V, slow_cold, 10 mA, 0 and 50 pF | `signoff sim runs/crossings.toml loop --corner slow_cold --at vdd=1.5 --at iload=10m --at cload=0,50p --samples 0` | 0 pF: 103.3 deg (SENSE probe, 119.7 deg at GATE); 50 pF: 96.6 deg (GATE probe, the inner loop crossing at 24 MHz), 103.1 deg at SENSE | nothing; with the landed amplifier the 0 pF case found no operating point, and with the resized one it converges |
+| Slow VIN ramp down through dropout and back, slow_cold, 10 mA | `... dropout_ramp --corner slow_cold --samples 0` | dropout 135.7 mV going down and 138.0 mV coming back, VOUT 12.1 mV above its final value on the recovery | nothing |
+| Live TRIM change 0111 to 1000 at 3.3 V | `... trim_step --corner tt,slow_cold,fast_hot --at vdd=3.3 --samples 0` | the 11.0 mV step overshoots its new value by 15.6, 19.2 and 12.8 mV, dips 1.1 to 1.2 mV under the old value, and settles within 1 mV in 1.2, 1.5 and 1.0 us | nothing; no row holds this case (R8) |
+| Loop with the sink held at its peak (0.92 V on its gate), 0 mA, 0 and 50 pF, 1.8 V | `... loop_sink_on --corner tt,slow_cold_bcs,fast_hot_1v8 --at vdd=1.8 --at iload=0 --at cload=0,50p --samples 0` | the sink draws 1.07, 0.57 and 1.63 mA; margin 82.9 and 59.5 deg (tt), 79.8 and 59.3 deg (slow_cold_bcs), 85.8 and 58.3 deg (fast_hot_1v8) at 0 and 50 pF | nothing |
+| Load steps at ff, -40 C, 1.8 and 3.3 V | `... load_step --corner fast_hot --at temp=-40 --at vdd=1.8,3.3 --samples 0` | every load_step row met: undershoot 78.3 mV, overshoot 119.6 mV, settling 1.61 us, undershoot from 0 mA 120.7 mV, overshoot to 0 mA 118.3 mV, sink at rest 13 fA; sink_speedup 1.05 to 1.21 | nothing; sink_speedup missed as at every corner (pending) |
+| Load steps at ss, 85 C | `... load_step --corner slow_cold,slow_cold_bcs --at temp=85 --samples 0` | undershoot 102.2 mV, overshoot 177.6 mV (slow_cold_bcs, 0 pF, 1.8 V), settling 1.89 us, undershoot from 0 mA 169.8 mV, settling to 0 mA 1.99 us, sink at rest 28 pA; overshoot to 0 mA 248.1 mV at slow_cold_bcs, 0 pF, 1.8 V, over its limit of 200 (186.2 mV with the landed amplifier); sink_speedup 1.17 to 1.27 | not mended: kept as the own row overshoot_no_load_hot and listed in the pending list, for the sink's rework for fast load edges. A larger branch current and a smaller tail moved it by 7 mV at most (design notes, The release to no load at slow_cold_bcs) |
+| Phase margin on 30 mismatch samples, 0 and 0.1 mA, 50 pF, 1.8 V, tt and slow_cold_bcs | `... loop --samples 30 --corner tt,slow_cold_bcs --at vdd=1.8 --at iload=0,100u --at cload=50p` | 30 samples at each of the four cases: 0 mA 55.6 to 59.0 deg (tt) and 52.9 to 57.3 deg (slow_cold_bcs); 0.1 mA 55.1 to 56.1 deg (tt) and 54.9 to 56.4 deg (slow_cold_bcs) | nothing; the worst sample, 52.9 deg, is 2.0 deg under the nominal 54.9 deg |
 
 ## The shunt conductance
 

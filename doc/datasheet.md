@@ -3,10 +3,11 @@
 Murlo is a capacitor-less low-dropout regulator hard macro for IHP SG13G2. It takes 1.8 to
 3.3 V and a 0.6 V reference, and gives a trimmed 1.2 V at 0 to 10 mA into 0 to 50 pF of on-chip
 load from -40 to 85 C. It is meant for the synthesizer and the LNA of a 2.4 GHz radio, so its
-rejection of supply ripple is the figure that matters most. A PMOS-input folded-cascode
-amplifier drives a 2 mm PMOS pass device, with one 2.8 pF compensation capacitor from VOUT into
-the output cascode's source; a trimmed rppd divider closes the loop, and a sink takes the
-surplus current when the load falls. The circuit and its choices are described in the README.
+rejection of supply ripple and its output noise are the figures that matter most. A
+PMOS-input folded-cascode amplifier with a 1:1 top mirror drives a 2 mm PMOS pass device. Its
+compensation runs from VOUT into the output cascode's source, 1.85 pF directly and 1.85 pF
+through 15 kohm; a trimmed rppd divider closes the loop, and a sink takes the surplus current
+when the load falls. The circuit and its choices are described in the README.
 
 Every figure below says where it comes from. "Extracted" means the core (bias, amplifier, Cc,
 divider with its tree and trim buffers) simulated as extracted from its drawn layout, with the
@@ -115,58 +116,74 @@ and start-up plots changed and the others came out the same.
 
 ![PSRR against frequency](plots/psrr.png)
 
-The model bench at tt, 1.8 V, 50 pF and 0.1, 1 and 10 mA. At 1 kHz the transistors give 77.9,
-77.1 and 67.5 dB and the model 77.2, 76.9 and 68.4 dB. At 100 kHz the transistors give 36.4,
-36.3 and 34.5 dB and the model 36.1, 36.1 and 34.6 dB. From 1 kHz up to the loop's crossover
-near 0.75 MHz the model lies within 0.9 dB of the transistors at 0.1 and 1 mA. Below 1 kHz it
-departs by up to 2.8 dB at the light loads, and above 1 MHz it reads high (see the model below).
+The model bench at tt, 1.8 V, 50 pF and 0.1, 1 and 10 mA. At 1 kHz the transistors give 67.7,
+68.8 and 72.4 dB and the model 67.7, 68.8 and 72.4 dB. At 100 kHz the transistors give 34.7,
+34.5 and 33.2 dB and the model 34.1, 34.0 and 32.8 dB. From 10 Hz to 10 MHz the model lies
+within 0.7 dB of the transistors at all three loads, and the loop crosses over near 0.75 MHz.
 
 ### Load transient
 
 ![Load steps with and without the sink](plots/load_step.png)
 
-The load_step_wave deck at tt, 1.8 V, 50 pF: the 0.1 to 10 mA step drops VOUT by 122 mV with
+The load_step_wave deck at tt, 1.8 V, 50 pF: the 0.1 to 10 mA step drops VOUT by 91 mV with
 and without the sink, since the sink acts only while VOUT rises. On the 10 to 0.1 mA release
-VOUT rises by 121 mV with the sink and by 197 mV without it. The notch near 101 us falls where the sink's
-current peaks, at 1.0 mA and 100.97 us in the load_step bench of the CI run (same case).
+VOUT rises by 133 mV with the sink and by 154 mV without it. The notch near 101 us falls where
+the sink trips at the peak and its current, sized for the whole surplus, briefly pulls VOUT
+about 50 mV under its final value; the sink's rework for fast load edges bounds that current by
+the surplus.
 
 ### Trim
 
 ![Output error against trim code](plots/trim.png)
 
 The trim bench at tt on 30 mismatch samples. The nominal line is the tap table with FB at VREF.
-Before trim the reading at 1.8 V, 1 mA and 27 C lies 34.9 mV below to 66.2 mV above 1.2 V (sigma
-26.7 mV), and the worst error over 0.1 to 10 mA and 1.8 to 3.3 V is 6.6 to 70.1 mV. After the
-production trim it is 3.2 to 9.0 mV, with codes from 0010 to 1011.
+Before trim the reading at 1.8 V, 1 mA and 27 C lies 3.3 mV below to 7.7 mV above 1.2 V (sigma
+2.5 mV), and the worst error over 0.1 to 10 mA and 1.8 to 3.3 V is 1.2 to 8.7 mV. After the
+production trim it is 1.2 to 5.7 mV, with codes 0111 and 1000. On 200 samples at each of tt,
+slow_cold and fast_hot (`make offset`, extracted core, seed 7) the reading's sigma is 2.47 to
+2.65 mV, and every sample lies inside the trim range with at least 32 sigmas to spare (design
+notes, Untrimmed spread and the trim range).
 
 ### Dropout
 
 ![Dropout against load](plots/dropout.png)
 
 The dropout_load deck at slow_cold: VIN minus VOUT where VOUT has fallen 1% below its 1.8 V
-value is 1.3, 11.9, 35.2 and 122.3 mV at 0.1, 1, 3 and 10 mA.
+value is 1.4, 12.6, 37.4 and 136.3 mV at 0.1, 1, 3 and 10 mA.
 
 ### Start-up
 
 ![Start-up on the 10 us ramp](plots/startup.png)
 
 The startup_wave deck at tt, 1.8 V, 10 mA (a resistive load of 120 ohm) and 50 pF: VOUT stays
-within 1% of its final 1.195 V from 11.8 us after the start of the 10 us VIN ramp.
+within 1% of its final 1.201 V from 12.95 us after the start of the 10 us VIN ramp.
 
 ### Output noise
 
 ![Output noise density and its integral](plots/noise.png)
 
-The noise bench at tt, 1.8 V, 10 mA: 294 uVrms from 10 Hz to 100 kHz, and 925 nV/rtHz at 10 kHz.
+The noise bench at tt, 1.8 V, 10 mA: 50.5 uVrms from 10 Hz to 100 kHz, and 155 nV/rtHz at 10 kHz.
 The spectrum is ngspice's .noise of the regulator, so it is an estimate: .noise is a
 small-signal analysis at the operating point, and ngspice's devices are silent in a transient.
-Flicker noise dominates below 100 kHz. The stretch row asks for 80 uVrms, which is missed.
+Flicker noise dominates below about 3 kHz and channel noise above. The stretch row asks for
+80 uVrms, which is met at every corner (61.9 uVrms at worst, fast_hot_1v8). The same run's
+summary splits the power by device group (`doc/noise_table.py`, extracted core):
+
+| Devices | Output noise, uVrms | Share | Of it flicker |
+|---|---|---|---|
+| fold sink, mirror side (xsink_m) | 21.2 | 17.6% | 25% |
+| fold sink, output side (xsink_o) | 21.2 | 17.6% | 25% |
+| top mirror, diode (xtop_m) | 22.9 | 20.5% | 38% |
+| top mirror, output (xtop_o) | 22.9 | 20.6% | 38% |
+| input pair (xm1, xm2) | 18.1 | 12.9% | 16% |
+| the rest | 16.6 | 10.8% | |
+| total | 50.5 | | |
 
 ### Layout of the core
 
 ![murlo_core](murlo_core.png)
 
-`make layout` draws the core (261.7 by 172.3 um) with `layout/murlo_core.py` from the kit's
+`make layout` draws the core (359.1 by 179.8 um) with `layout/murlo_core.py` from the kit's
 PCells. It passes the kit's DRC, LVS against its schematic files, and our own script
 `layout/rules.py`, which measures LU.b and the wide-metal spacing rules (results above).
 
@@ -174,26 +191,25 @@ PCells. It passes the kit's DRC, LVS against its schematic files, and our own sc
 
 `murlo/model.py` is a small-signal model of the loop on four nodes (VOUT, GATE, the output
 cascode's source and FB) whose parameters `benches/model.py` takes at each corner from
-simulations: the amplifier with the bias (gm1, R_up, gm_c, the mirror, Cc and the cascode's
-source node), the pass device's admittances at the load current, the sink's rate detector, the
+simulations: the amplifier with the bias (gm1, R_up, gm_c, the mirror and its ratio, both
+halves of Cc and the cascode's source node), the series resistor of the slow half of Cc, the pass device's admittances at the load current, the sink's rate detector, the
 divider with C_FF, and the regulator on the row's own netlist with SENSE held by a DC servo
 (the tracking of GATE with FB held, how far FB follows VIN, GATE's output resistance, and
 GATE's and FB's capacitances with the core's wiring). The bench then simulates the whole
 regulator on the extracted core and prints the model's error at 1 kHz and 100 kHz, the PSRR of
 both at 1 kHz, 100 kHz and 1 MHz, and the outer loop's crossover from the model and from Tian's
 probe at SENSE. The same parameters give the amplifier's input offset from the kit's threshold
-mismatch (25.3 mV sigma at VOUT at tt, 10 mA, from the psrr run of `make datasheet`, against
-26.7 mV from the 30 samples of its trim run) and its drift to -40 C. The model also gives the
+mismatch (2.18 mV sigma at VOUT at tt, 10 mA, from the psrr run of `make datasheet`, against
+2.5 mV from the 30 samples of its trim run) and its drift to -40 C. The model also gives the
 output against trim code from the tap table, which the production trim uses to pick the code.
 
-At 10 mA the model lies within 0.85 to 0.93 dB of the extracted core at 1 kHz and 0.10 to 0.21 dB
-at 100 kHz (model bench of the CI run at commit 61ebbbb, five corners, 0 and 50 pF), and within
-0.44 and 0.73 dB on the schematic (the model bench's schematic run named above). It stops holding
-in two places. Below 1 kHz it reads about 1 to 1.25 dB high against the extracted core, because
-the pair's current reaches GATE as 2.31 times the block's gm1 rather than 2.49, and at 1 MHz,
-above the crossover, it reads 1.2 to 2.0 dB high (design notes, The model's PSRR below a few
-kHz). At the light loads of the PSRR plot it reads within 0.9 dB from 1 kHz to the crossover,
-but 2.8 dB under at 10 Hz with 0.1 mA and 2.2 dB over with 1 mA.
+At 10 mA the model lies within 0.04 to 0.20 dB of the extracted core at 1 kHz and 0.24 to 0.42 dB
+at 100 kHz, and its outer crossover within 0.3 to 5.5% of Tian's (model bench of the sign-off
+run of 2026-12-26, five corners, 0 and 50 pF), and within 0.66 to 0.85 dB and 2.1 to 9.6% on the
+schematic (the model bench's schematic run named above). At the light loads of the PSRR plot it
+reads within 0.7 dB of the transistors from 10 Hz to 10 MHz. The worse agreement of the landed
+amplifier below a few kHz (design notes, The model's PSRR below a few kHz) does not show with
+the 1:1 mirror, whose two sides carry equal currents.
 
 ## Logic
 

@@ -642,7 +642,8 @@ the schematic against 49.5 uA landed, 5.1 uA under the limit for the blocks stil
 The rejection budget's own row, beta (1 + M)/2 gm1 R_dn, reads 54.6 to 59.0 dB against 45.4 to
 49.7 dB, and still misses 56 dB at fast_hot.
 
-The same noise run at tt after the change (schematic, 10 mA, 1.8 V, the noise bench's summary):
+The same noise run at tt after the change (schematic, 10 mA, 1.8 V, the noise bench's summary,
+run of 2026-12-25 on the circuits of commit 0d23c24):
 
 | Device | Output noise, uVrms | Share | Of it flicker |
 |---|---|---|---|
@@ -706,8 +707,12 @@ the schematic against 139 mV landed, under its limit of 200. The loop now follow
 part of the 1 us edge, so VOUT rises slower there and the sink's rate detector trips only
 near the end of the edge, where the pass's current falls fastest: the sink peaks at 0.90 mA
 against 1.18 mA landed (scratch runs of load_step, schematic). Neither the split of Cc nor a
-larger branch current moved it (183 to 190 mV). It is left for the sink's rework for fast
-edges, which is the next step. sink_speedup reads 0.95 to 1.22 on the schematic, against 1.03
+larger branch current moved it (183 to 190 mV). The crossing runs found the same release at
+ss, 85 C, with fast passives and 0 pF over its limit: 248.1 mV on the extracted core (186.2 mV
+landed) and 241.3 mV on the schematic, where a 13 uA branch gave 238.1 mV and a 2.5 uA tail
+234.1 mV (scratch runs of 2026-12-26). That case is now the own row overshoot_no_load_hot,
+listed in the pending list. Both are left for the sink's rework for fast edges, which is the
+next step and enables the sink on the output's level rather than on its rate. sink_speedup reads 0.95 to 1.22 on the schematic, against 1.03
 at worst landed, and stays pending.
 
 ## NaN on the supply ramp, again
@@ -730,8 +735,8 @@ reading_window), so a part whose reading lies past either end cannot be trimmed.
 reads the production trim's reading (code 1000, 1.8 V, 1 mA, 27 C, with each corner's process
 and mismatch) on 200 samples at tt, slow_cold and fast_hot, seeded apart from CI (seed 7), on
 the extracted core, and `python3 -m murlo.offset` gives each corner's spread against that
-range. We ran it on the landed design (commit c2037bb with the new bench added, 2026-12-25) and
-on the resized amplifier (2026-12-25):
+range. We ran it on the landed design (commit c2037bb with the new bench added) and on the
+resized amplifier (commit 0d23c24), both on 2026-12-26:
 
 | Corner | Sigma before, mV | Worst before, mV | Margin before, sigmas | Sigma after, mV | Worst after, mV | Margin after, sigmas |
 |---|---|---|---|---|---|---|
