@@ -11,8 +11,8 @@ unless marked otherwise. The runs outside CI are listed with their commands in
 ``doc/crossings.md``. Later rounds on the noise, the power-down mode, the drawn macro and fast
 load edges added R14 to R27. R14, R19 and R20 are built with the noise work, and R12, R13 and
 R23 say what it changed; the others are not built yet, so their last column names the row or
-run that will cover each one once its part lands. Figures of the noise work come from the
-sign-off run of 2026-12-25 on the resized amplifier, core extracted, unless marked otherwise.
+run that will cover each one once its part lands. Figures of the noise work come from the CI
+run of 2026-12-26 at commit b248b79, core extracted, unless marked otherwise.
 
 .. list-table::
    :header-rows: 1

@@ -25,7 +25,8 @@ The amplifier drives GATE from a 1:1 PMOS mirror referred to VIN, so GATE follow
 frequency and the pass device sees little supply ripple. The mirror is 1:1, and not the usual
 1:4, because the mirror side's noise reaches GATE times the ratio: with 12 uA in each branch,
 long fold sinks on a reference of their own length and a 3 uA tail, the output noise from 10 Hz
-to 100 kHz reads 38 to 62 uVrms over the corners, inside the stretch row's 80. The compensation
+to 100 kHz reads 38 to 62 uVrms over the five corners on the extracted core (results below),
+inside the stretch row's 80. The compensation
 runs from VOUT into the source of the output-side NMOS cascode, which splits the GATE and VOUT
 poles without a right-half-plane zero. It is split in two: 1.85 pF goes there directly and
 another 1.85 pF through 15 kohm, so the outer loop at no load and the pull-down on a rising load
@@ -67,6 +68,37 @@ files and extraction, with one short row (the current from VIN after a ramp, SEN
 1.2 V). `signoff/murlo.toml` lists the core as a drawn cell, so every bench of the regulator
 simulates the extracted core inside the schematic top level.
 
+## Noise
+
+![Output noise density and its integral](doc/plots/noise.png)
+
+The output noise is ngspice's .noise of the whole regulator, integrated from 10 Hz to 100 kHz by
+`murlo/noise.py`, so it is an estimate: ngspice's devices are silent in a transient. The plot
+is the noise bench at tt, 1.8 V and 10 mA on the extracted core (`make datasheet`, 2026-12-26):
+50.5 uVrms, with flicker below about 3 kHz and a floor near 150 nV/rtHz above. Over the five
+corners the stretch row reads 37.9 to 61.9 uVrms, worst at fast_hot_1v8 (table below). The noise
+bench also splits the power by device from ngspice's summary and prints the share of the fold
+sinks and the top mirror (noise_fold_share, 73 to 78%). At tt, 10 mA on the extracted core
+(CI run of 2026-12-26 at commit b248b79, written by `doc/noise_table.py` from the run's summary):
+
+| Devices | Output noise, uVrms | Share | Of it flicker |
+|---|---|---|---|
+| fold sink, mirror side (xsink_m) | 21.2 | 17.6% | 25% |
+| fold sink, output side (xsink_o) | 21.2 | 17.6% | 25% |
+| top mirror, diode (xtop_m) | 22.9 | 20.5% | 38% |
+| top mirror, output (xtop_o) | 22.9 | 20.6% | 38% |
+| input pair (xm1, xm2) | 18.1 | 12.9% | 16% |
+| the rest | 16.6 | 10.8% | |
+| total | 50.5 | | |
+
+The four fold and mirror devices made 96% of 278.6 uVrms before the amplifier was resized,
+mostly flicker of small devices that the 1:4 mirror weighed four times on its mirror side.
+The design notes (Noise brought to the stretch row) give the budget, the trials and the table
+before. The same resizing cut the untrimmed output's sigma from about 27 mV to 2.5 mV:
+`make offset` reads the production trim's reading on 200 mismatch samples at tt, slow_cold and
+fast_hot, seeded apart from CI, and `python3 -m murlo.offset` holds every sample inside the trim
+range with at least 4.5 sigmas to spare (32 to 35 sigmas in the run of 2026-12-26).
+
 ## Model, own rule checks and planted faults
 
 `murlo/model.py` is a Python model (numpy) of the loop's small signals, of the amplifier's
@@ -93,7 +125,7 @@ Each planted fault is a patch that signoff applies to a copy of the project:
 | Fault | Slip | Caught by |
 |---|---|---|
 | `tests/faults/tree_msb_swapped.patch` | the last level of the trim tree on the wrong polarity of TRIM3, schematic and layout | regulation_tt |
-| `tests/faults/cc_on_mirror_side.patch` | Cc into the mirror-side cascode's source, schematic and layout | model_crossover_agreement |
+| `tests/faults/cc_on_mirror_side.patch` | both halves of Cc into the mirror-side cascode's source, schematic and layout | model_crossover_agreement |
 | `tests/faults/substrate_ties_left_out.patch` | the NMOS rows' substrate ties left out of the layout script | the kit's DRC, LU.b |
 
 signoff builds the faults' copies side by side. The kit's PCell library preprocesses twelve of its
@@ -111,58 +143,66 @@ line prints N/A.
 Both columns hold the worst figure over the five corners (tt; slow_cold, ss at -40 C; fast_hot,
 ff at 85 C and 3.3 V; slow_cold_bcs; fast_hot_1v8) and over the row's load, supply,
 capacitance and mismatch cases, with the corner where it falls. The extracted column comes from
-the CI run of 2026-12-25 at commit 61ebbbb (`.ci/run` on a clean clone with an empty HOME, 15.6
-minutes on 8 cores with nothing else running), which runs `signoff run signoff/murlo.toml` with
-the core extracted from its layout, pass and sink schematic. The schematic column comes from the
-runs of `make schematic` on the same day at the same benches, which run every cell schematic
-(trim on 30 samples at its three corners); its model bench ran as one more command of the same
-form. Every schematic run gave its figure. The block benches (amp, bias, divider) always
-simulate their block's schematic. The [datasheet](doc/datasheet.md) holds the same table with
-the rows of the drawn core, the curves, and what is not covered.
+the CI run of 2026-12-26 at commit b248b79 (`.ci/run` on a clean clone with an empty HOME, 21.0 minutes on 8 cores with nothing else running), which runs `signoff run signoff/murlo.toml` with the core extracted from its layout,
+pass and sink schematic. The schematic column comes from `make schematic` at commit b248b79 on
+2026-12-26, which runs every cell schematic (trim on 30 samples at its three corners); every run
+of it gave its figure. The block benches (amp, bias, divider) always simulate their block's
+schematic. The [datasheet](doc/datasheet.md) holds the same table with the rows of the drawn
+core, the curves, and what is not covered.
 
 | Row | Limit | Schematic, worst | Extracted core, worst | Status |
 |---|---|---|---|---|
-| regulation_tt | at most 72 mV | 6.3, tt | 5.22, tt | met |
-| regulation | at most 72 mV | 8.89, fast_hot | 8.54, fast_hot_1v8 | met |
-| vout_trimmed | at most 18 mV | 14.5, fast_hot sample 24 | 13.2, fast_hot sample 23 | met |
-| vout_untrimmed | reported | 70.6, fast_hot sample 13 | 72.6, fast_hot sample 17 | reported (stretch) |
-| dropout | at most 300 mV | 137, slow_cold | 122, slow_cold | met |
-| quiescent_current | at most 60 uA | 49.5, tt 3.3 | 49.1, tt 3.3 | met |
-| phase_margin | at least 45 deg | 47.1, slow_cold 50p 10m 3.3 | 46.7, slow_cold 50p 10m 3.3 | met |
-| psrr_1k | at least 46 dB | 63.2, fast_hot_1v8 0 10m 1.8 | 65.8, fast_hot_1v8 0 10m 1.8 | met |
-| psrr_100k | at least 20 dB | 31.4, fast_hot_1v8 50p 10m 1.8 | 32.2, fast_hot_1v8 50p 10m 1.8 | met |
-| undershoot | at most 200 mV | 133, fast_hot_1v8 50p 1.8 | 142, fast_hot_1v8 50p 1.8 | met |
-| overshoot | at most 200 mV | 160, fast_hot 50p 1.8 | 156, fast_hot 50p 1.8 | met |
-| settling_rise | at most 3 us | 1.51, fast_hot_1v8 0 1.8 | 1.59, fast_hot_1v8 50p 1.8 | met |
-| settling_fall | at most 3 us | 1.95, fast_hot_1v8 0 3.3 | 2.03, fast_hot_1v8 0 3.3 | met |
-| startup | at most 20 us | 15.1, slow_cold 50p 100u 1.8 | 15.5, slow_cold 50p 100u 1.8 | met |
-| bias_startup | at most 20 us | 0, tt 1.8 | 0, tt 1.8 | met |
-| model_psrr_agreement | at most 3 dB | 0.727, slow_cold 0 10m 1.8 | 0.212, fast_hot 0 10m 1.8 | met |
-| output_noise | at most 80 uVrms | 340, fast_hot_1v8 10m 1.8 | 355, fast_hot_1v8 10m 1.8 | missed, stretch: gates nothing |
-| no_load | at most 72 mV | 20.7, fast_hot 3.3 | 17.4, fast_hot 3.3 | met |
-| phase_margin_no_load | at least 45 deg | 53.8, slow_cold_bcs 50p 0 1.8 | 56.9, slow_cold_bcs 50p 0 1.8 | met |
-| phase_margin_fast_cold | at least 45 deg | 54.3, fast_hot 50p 0 temp=-40 1.8 | 57.3, fast_hot 50p 0 temp=-40 1.8 | met |
-| quiescent_fast_cold | at most 60 uA | 49.2, fast_hot temp=-40 | 48.8, fast_hot temp=-40 | met |
-| overshoot_no_load | at most 200 mV | 159, fast_hot 50p 1.8 | 154, fast_hot 50p 1.8 | met |
-| settling_no_load | at most 3 us | 2.05, slow_cold 0 3.3 | 2.15, slow_cold 0 3.3 | met |
-| undershoot_from_no_load | at most 200 mV | 198, fast_hot 50p 1.8 | 198, fast_hot 50p 1.8 | met |
-| settling_from_no_load | at most 3 us | 1.53, fast_hot_1v8 50p 1.8 | 1.62, fast_hot_1v8 50p 1.8 | met |
-| sink_rest_current | at most 0.5 uA | 3.45e-04, fast_hot_1v8 50p 3.3 | 3.50e-04, fast_hot_1v8 0 3.3 | met |
-| sink_speedup | at least 1.5 | 1.03, fast_hot_1v8 50p 3.3 | 1.02, fast_hot_1v8 50p 3.3 | missed, pending |
+| regulation_tt | at most 72 mV | 3.09, tt | 3.155, tt | met |
+| regulation | at most 72 mV | 5.146, fast_hot | 5.199, fast_hot | met |
+| vout_trimmed | at most 18 mV | 8.77, fast_hot sample 23 | 7.2, fast_hot sample 25 | met |
+| vout_untrimmed | reported | 8.85, fast_hot sample 22 | 10.7, fast_hot sample 21 | reported |
+| dropout | at most 300 mV | 152.7, slow_cold | 136.3, slow_cold | met |
+| quiescent_current | at most 60 uA | 54.93, tt vdd=3.3 | 54.58, tt vdd=3.3 | met |
+| phase_margin | at least 45 deg | 52.4, slow_cold cload=50p iload=10m vdd=3.3 | 51.98, slow_cold cload=50p iload=10m vdd=3.3 | met |
+| psrr_1k | at least 46 dB | 71.99, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | 71.49, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | met |
+| psrr_100k | at least 20 dB | 32.41, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | 30.92, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | met |
+| undershoot | at most 200 mV | 100.1, fast_hot_1v8 cload=50p vdd=1.8 | 105.3, fast_hot_1v8 cload=50p vdd=1.8 | met |
+| overshoot | at most 200 mV | 172.8, fast_hot cload=0 vdd=1.8 | 172.4, fast_hot cload=0 vdd=1.8 | met |
+| settling_rise | at most 3 us | 1.505, fast_hot_1v8 cload=0 vdd=1.8 | 1.541, fast_hot_1v8 cload=0 vdd=1.8 | met |
+| settling_fall | at most 3 us | 1.978, fast_hot_1v8 cload=0 vdd=3.3 | 1.943, fast_hot_1v8 cload=0 vdd=3.3 | met |
+| startup | at most 20 us | 16.14, slow_cold cload=50p iload=100u vdd=1.8 | 16.91, slow_cold cload=50p iload=100u vdd=1.8 | met |
+| bias_startup | at most 20 us | 0, tt vdd=1.8 | 0, tt vdd=1.8 | met |
+| model_psrr_agreement | at most 3 dB | 0.849, slow_cold cload=0 iload=10m vdd=1.8 | 0.42, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | met |
+| output_noise | at most 80 uVrms | 60.87, fast_hot_1v8 iload=10m vdd=1.8 | 61.92, fast_hot_1v8 iload=10m vdd=1.8 | met, stretch |
+| no_load | at most 72 mV | 11.56, fast_hot vdd=3.3 | 11.49, fast_hot vdd=3.3 | met |
+| phase_margin_no_load | at least 45 deg | 53.78, slow_cold_bcs cload=50p iload=0 vdd=1.8 | 54.92, slow_cold_bcs cload=50p iload=0 vdd=1.8 | met |
+| phase_margin_fast_cold | at least 45 deg | 54.88, fast_hot cload=50p iload=0 temp=-40 vdd=1.8 | 55.88, fast_hot cload=50p iload=0 temp=-40 vdd=1.8 | met |
+| quiescent_fast_cold | at most 60 uA | 55.18, fast_hot temp=-40 | 54.76, fast_hot temp=-40 | met |
+| overshoot_no_load | at most 200 mV | 186, slow_cold_bcs cload=0 vdd=1.8 | 194.9, slow_cold_bcs cload=0 vdd=1.8 | met |
+| overshoot_no_load_hot | at most 200 mV | 240.7, slow_cold_bcs cload=0 temp=85 vdd=1.8 | 248.1, slow_cold_bcs cload=0 temp=85 vdd=1.8 | missed |
+| settling_no_load | at most 3 us | 2.215, fast_hot_1v8 cload=0 vdd=3.3 | 2.039, slow_cold cload=0 vdd=3.3 | met |
+| undershoot_from_no_load | at most 200 mV | 167, fast_hot_1v8 cload=50p vdd=1.8 | 172.6, fast_hot_1v8 cload=50p vdd=1.8 | met |
+| settling_from_no_load | at most 3 us | 1.529, fast_hot_1v8 cload=50p vdd=1.8 | 1.571, fast_hot_1v8 cload=50p vdd=1.8 | met |
+| sink_rest_current | at most 0.5 uA | 0.0003159, fast_hot_1v8 cload=0 vdd=1.8 | 0.0003431, fast_hot_1v8 cload=50p vdd=3.3 | met |
+| sink_speedup | at least 1.5 | 0.9545, slow_cold cload=50p vdd=3.3 | 0.9524, slow_cold cload=50p vdd=3.3 | missed |
 | trim_skew | at most 20 ns | 8.69, fast_hot | 8.69, fast_hot | met |
-| bias_current | reported | 1.38, fast_hot | 1.38, fast_hot | reported (stretch) |
-| model_crossover_agreement | at most 20 % | 11.2, slow_cold_bcs 50p 10m 1.8 | 7.34, fast_hot_1v8 0 10m 1.8 | met |
-| model_psrr_1k_agreement | at most 3 dB | 0.44, fast_hot 0 10m 1.8 | 0.931, slow_cold 0 10m 1.8 | met |
-| amp_rejection | at least 56 dB | 45.4, fast_hot | 45.4, fast_hot | missed, pending |
+| bias_current | reported | 1.38, fast_hot | 1.38, fast_hot | reported |
+| model_crossover_agreement | at most 20 % | 9.61, slow_cold_bcs cload=50p iload=10m vdd=1.8 | 5.5, slow_cold_bcs cload=50p iload=10m vdd=1.8 | met |
+| model_psrr_1k_agreement | at most 3 dB | 0.823, slow_cold cload=0 iload=10m vdd=1.8 | 0.201, slow_cold_bcs cload=0 iload=10m vdd=1.8 | met |
+| mirror_pole | reported | 6.907, slow_cold | 6.907, slow_cold | reported |
+| noise_fold_share | reported | 77.99, fast_hot_1v8 iload=100u vdd=1.8 | 78.26, fast_hot_1v8 iload=100u vdd=1.8 | reported |
+| amp_rejection | at least 56 dB | 54.57, fast_hot | 54.57, fast_hot | missed |
 
-trim_skew, bias_current and amp_rejection come from the block benches, so both of their columns
-are schematic. In the CI run one of the 90 trim samples (slow_cold, 12) found no operating point
-at first and gave its figures when the bench ran its check again with the supply sweep from the
-other end; the design notes say why. psrr_1k on the extracted core reads about 3.5 dB high,
-because the simulator's `rshunt` draws a few nA from FB through the extracted pair's fingers
-(Runs outside CI, The shunt conductance). Ramped runs could stop on a NaN of the kit's MOS model
-on the schematic; the benches now hold their time step short through the ramp, and the fault
-stands in the pending list as a tool row (design notes, NaN on the supply ramp).
+trim_skew, bias_current, mirror_pole and amp_rejection come from the block benches, so both of
+their columns are schematic; mirror_pole reads 5.3 to 6.9 MHz over the corners, against an
+outer crossover of at most 1.14 MHz. The two figures that landed with almost no margin, the
+undershoot from no load and the loaded phase margin, now read 172.6 mV and 52.0 deg on the
+extracted core (198.0 mV and 46.7 deg before the noise work), and the no-load margin 54.9 deg
+(56.9 deg before).
+The release to 0 mA at 0 pF moved the other way: overshoot_no_load reads 194.9 mV against 200,
+and at ss, 85 C the same release reads 248.1 mV, which the own row overshoot_no_load_hot holds
+and the pending list carries until the sink is reworked for fast load edges (design notes, The
+release to no load at slow_cold_bcs). psrr_1k on the extracted core reads high, because the
+simulator's `rshunt` draws a few nA from FB through the extracted pair's fingers: 3.5 dB at tt
+with the landed amplifier, not measured again for the resized one (Runs outside CI, The shunt
+conductance). Ramped runs could stop on a NaN of the kit's MOS model; the
+benches hold their time step short through the ramp, and the fault stands in the pending list as
+a tool row (design notes, NaN on the supply ramp).
 
 `make results` runs the benches at tt alone and prints the table of that run. Open items, and
 the rows missed at any corner, are listed in `signoff/pending`, which CI prints.
@@ -178,9 +218,8 @@ make results
 ```
 
 It took 4 minutes on 8 cores in a fresh clone, the Python environment and the layout included
-(run of 2026-12-25 at commit a1c856f). Rows that are missed at tt (the noise stretch row and the
-pending sink_speedup and amp_rejection) show in the table, and the command fails only where a
-row has no figure. Every target that simulates the regulator draws the layout first when
+(run of 2026-12-25 at commit a1c856f). Rows that are missed at tt show in the table, and the
+command fails only where a row has no figure. Every target that simulates the regulator draws the layout first when
 `build/gds/murlo_core.gds` is missing or older than `layout/murlo_core.py`; `make schematic`
 needs none.
 
@@ -192,17 +231,17 @@ the sign-off of the drawn core (`signoff/murlo_core.toml`) and of the regulator
 make test
 ```
 
-`.ci/run` installs what it needs and then runs `make test`. At commit 61ebbbb it took 15.6
+`.ci/run` installs what it needs and then runs `make test`. At commit b248b79 on 2026-12-26 it took 21.0
 minutes on a clean clone with an empty HOME, on this project's 8-core machine with nothing else
-running (the regulator's sign-off 13.1 minutes of it, its planted faults 1.8 minutes). The same
-run at commit e746b1e took 20.3 minutes and gave the same `values.csv` to the last digit; the
-loop bench, which no change touched, took 1.6 times as long in it, so the machine itself was
-slower during that run.
+running (the regulator's sign-off 18.2 minutes of it, its planted faults 2.0 minutes), against
+15.6 to 20.3 minutes before the noise work. The CI runs of this machine have varied by about a
+third in time from run to run with the same figures (design notes, Bench times).
 
 A single bench at one corner runs with `make loop CORNER=slow_cold` (any bench name of
 `signoff/murlo.toml`). `make schematic` runs every bench at every corner on the schematic,
-`make crossings` the [runs outside CI](doc/crossings.md), and `make datasheet` the
-runs behind the datasheet's curves and then their plots in `doc/plots/`.
+`make crossings` the [runs outside CI](doc/crossings.md), `make datasheet` the
+runs behind the datasheet's curves and then their plots in `doc/plots/`, and `make offset` the
+untrimmed output on 200 mismatch samples a corner against the trim range.
 
 ## Pins
 

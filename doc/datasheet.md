@@ -44,65 +44,61 @@ supply and capacitance that the row names, unless it names fewer corners.
 
 Each row of the specification, and each of our own rows, with its worst figure over the five
 corners and over the row's cases of load, supply, capacitance and mismatch, and where it falls.
-The extracted column comes from the CI run of 2026-12-25 at commit 61ebbbb (`.ci/run` on a
-clean clone with an empty HOME, 15.6 minutes on 8 cores), and for the last four rows from its
-run of `signoff/murlo_core.toml` on the core alone. The schematic column comes from the runs of
-`make schematic` of the same day at the same benches, and from the model bench on the schematic
-at the five corners (`signoff sim signoff/murlo.toml model --schematic`, same day). The table is
-written by `doc/results_table.py` from those runs' `values.csv` files. The CI run before the
-benches were made faster (commit 50c42b2, run again on this machine) gave the same figures
-within 1%, but for the model rows and a few figures that the design notes explain (Bench
-times).
+The extracted column comes from the CI run of 2026-12-26 at commit b248b79 (`.ci/run` on a clean clone with an empty HOME, 21.0 minutes on 8 cores with nothing else running), and for the last four rows from its run of
+`signoff/murlo_core.toml` on the core alone. The schematic column comes from `make schematic` at
+commit b248b79 on 2026-12-26, whose model bench also ran on the schematic. The table is written
+by `doc/results_table.py` from those runs' `values.csv` files.
 
 | Row | Limit | Extracted core, worst | Schematic, worst | Status |
 |---|---|---|---|---|
-| regulation_tt | at most 72 mV | 5.222, tt | 6.303, tt | met |
-| regulation | at most 72 mV | 8.541, fast_hot_1v8 | 8.892, fast_hot | met |
-| vout_trimmed | at most 18 mV | 13.23, fast_hot sample 23 | 14.48, fast_hot sample 24 | met |
-| vout_untrimmed | reported | 72.58, fast_hot sample 17 | 70.56, fast_hot sample 13 | reported |
-| dropout | at most 300 mV | 122.3, slow_cold | 136.9, slow_cold | met |
-| quiescent_current | at most 60 uA | 49.12, tt vdd=3.3 | 49.53, tt vdd=3.3 | met |
-| phase_margin | at least 45 deg | 46.66, slow_cold cload=50p iload=10m vdd=3.3 | 47.06, slow_cold cload=50p iload=10m vdd=3.3 | met |
-| psrr_1k | at least 46 dB | 65.79, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | 63.19, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | met |
-| psrr_100k | at least 20 dB | 32.16, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | 31.37, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | met |
-| undershoot | at most 200 mV | 141.8, fast_hot_1v8 cload=50p vdd=1.8 | 132.7, fast_hot_1v8 cload=50p vdd=1.8 | met |
-| overshoot | at most 200 mV | 155.5, fast_hot cload=50p vdd=1.8 | 159.8, fast_hot cload=50p vdd=1.8 | met |
-| settling_rise | at most 3 us | 1.587, fast_hot_1v8 cload=50p vdd=1.8 | 1.507, fast_hot_1v8 cload=0 vdd=1.8 | met |
-| settling_fall | at most 3 us | 2.032, fast_hot_1v8 cload=0 vdd=3.3 | 1.951, fast_hot_1v8 cload=0 vdd=3.3 | met |
-| startup | at most 20 us | 15.48, slow_cold cload=50p iload=100u vdd=1.8 | 15.07, slow_cold cload=50p iload=100u vdd=1.8 | met |
+| regulation_tt | at most 72 mV | 3.155, tt | 3.09, tt | met |
+| regulation | at most 72 mV | 5.199, fast_hot | 5.146, fast_hot | met |
+| vout_trimmed | at most 18 mV | 7.2, fast_hot sample 25 | 8.77, fast_hot sample 23 | met |
+| vout_untrimmed | reported | 10.7, fast_hot sample 21 | 8.85, fast_hot sample 22 | reported |
+| dropout | at most 300 mV | 136.3, slow_cold | 152.7, slow_cold | met |
+| quiescent_current | at most 60 uA | 54.58, tt vdd=3.3 | 54.93, tt vdd=3.3 | met |
+| phase_margin | at least 45 deg | 51.98, slow_cold cload=50p iload=10m vdd=3.3 | 52.4, slow_cold cload=50p iload=10m vdd=3.3 | met |
+| psrr_1k | at least 46 dB | 71.49, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | 71.99, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | met |
+| psrr_100k | at least 20 dB | 30.92, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | 32.41, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | met |
+| undershoot | at most 200 mV | 105.3, fast_hot_1v8 cload=50p vdd=1.8 | 100.1, fast_hot_1v8 cload=50p vdd=1.8 | met |
+| overshoot | at most 200 mV | 172.4, fast_hot cload=0 vdd=1.8 | 172.8, fast_hot cload=0 vdd=1.8 | met |
+| settling_rise | at most 3 us | 1.541, fast_hot_1v8 cload=0 vdd=1.8 | 1.505, fast_hot_1v8 cload=0 vdd=1.8 | met |
+| settling_fall | at most 3 us | 1.943, fast_hot_1v8 cload=0 vdd=3.3 | 1.978, fast_hot_1v8 cload=0 vdd=3.3 | met |
+| startup | at most 20 us | 16.91, slow_cold cload=50p iload=100u vdd=1.8 | 16.14, slow_cold cload=50p iload=100u vdd=1.8 | met |
 | bias_startup | at most 20 us | 0, tt vdd=1.8 | 0, tt vdd=1.8 | met |
-| model_psrr_agreement | at most 3 dB | 0.212, fast_hot cload=0 iload=10m vdd=1.8 | 0.727, slow_cold cload=0 iload=10m vdd=1.8 | met |
-| output_noise | at most 80 uVrms | 355.3, fast_hot_1v8 iload=10m vdd=1.8 | 339.8, fast_hot_1v8 iload=10m vdd=1.8 | missed, stretch |
-| no_load | at most 72 mV | 17.4, fast_hot vdd=3.3 | 20.68, fast_hot vdd=3.3 | met |
-| phase_margin_no_load | at least 45 deg | 56.87, slow_cold_bcs cload=50p iload=0 vdd=1.8 | 53.81, slow_cold_bcs cload=50p iload=0 vdd=1.8 | met |
-| phase_margin_fast_cold | at least 45 deg | 57.32, fast_hot cload=50p iload=0 temp=-40 vdd=1.8 | 54.31, fast_hot cload=50p iload=0 temp=-40 vdd=1.8 | met |
-| quiescent_fast_cold | at most 60 uA | 48.77, fast_hot temp=-40 | 49.23, fast_hot temp=-40 | met |
-| overshoot_no_load | at most 200 mV | 154.2, fast_hot cload=50p vdd=1.8 | 158.8, fast_hot cload=50p vdd=1.8 | met |
-| settling_no_load | at most 3 us | 2.149, slow_cold cload=0 vdd=3.3 | 2.047, slow_cold cload=0 vdd=3.3 | met |
-| undershoot_from_no_load | at most 200 mV | 198, fast_hot cload=50p vdd=1.8 | 197.6, fast_hot cload=50p vdd=1.8 | met |
-| settling_from_no_load | at most 3 us | 1.624, fast_hot_1v8 cload=50p vdd=1.8 | 1.534, fast_hot_1v8 cload=50p vdd=1.8 | met |
-| sink_rest_current | at most 0.5 uA | 0.0003504, fast_hot_1v8 cload=0 vdd=3.3 | 0.0003445, fast_hot_1v8 cload=50p vdd=3.3 | met |
-| sink_speedup | at least 1.5 | 1.021, fast_hot_1v8 cload=50p vdd=3.3 | 1.033, fast_hot_1v8 cload=50p vdd=3.3 | missed |
-| trim_skew | at most 20 ns | 8.691, fast_hot | 8.691, fast_hot | met |
+| model_psrr_agreement | at most 3 dB | 0.42, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | 0.849, slow_cold cload=0 iload=10m vdd=1.8 | met |
+| output_noise | at most 80 uVrms | 61.92, fast_hot_1v8 iload=10m vdd=1.8 | 60.87, fast_hot_1v8 iload=10m vdd=1.8 | met, stretch |
+| no_load | at most 72 mV | 11.49, fast_hot vdd=3.3 | 11.56, fast_hot vdd=3.3 | met |
+| phase_margin_no_load | at least 45 deg | 54.92, slow_cold_bcs cload=50p iload=0 vdd=1.8 | 53.78, slow_cold_bcs cload=50p iload=0 vdd=1.8 | met |
+| phase_margin_fast_cold | at least 45 deg | 55.88, fast_hot cload=50p iload=0 temp=-40 vdd=1.8 | 54.88, fast_hot cload=50p iload=0 temp=-40 vdd=1.8 | met |
+| quiescent_fast_cold | at most 60 uA | 54.76, fast_hot temp=-40 | 55.18, fast_hot temp=-40 | met |
+| overshoot_no_load | at most 200 mV | 194.9, slow_cold_bcs cload=0 vdd=1.8 | 186, slow_cold_bcs cload=0 vdd=1.8 | met |
+| overshoot_no_load_hot | at most 200 mV | 248.1, slow_cold_bcs cload=0 temp=85 vdd=1.8 | 240.7, slow_cold_bcs cload=0 temp=85 vdd=1.8 | missed |
+| settling_no_load | at most 3 us | 2.039, slow_cold cload=0 vdd=3.3 | 2.215, fast_hot_1v8 cload=0 vdd=3.3 | met |
+| undershoot_from_no_load | at most 200 mV | 172.6, fast_hot_1v8 cload=50p vdd=1.8 | 167, fast_hot_1v8 cload=50p vdd=1.8 | met |
+| settling_from_no_load | at most 3 us | 1.571, fast_hot_1v8 cload=50p vdd=1.8 | 1.529, fast_hot_1v8 cload=50p vdd=1.8 | met |
+| sink_rest_current | at most 0.5 uA | 0.0003431, fast_hot_1v8 cload=50p vdd=3.3 | 0.0003159, fast_hot_1v8 cload=0 vdd=1.8 | met |
+| sink_speedup | at least 1.5 | 0.9524, slow_cold cload=50p vdd=3.3 | 0.9545, slow_cold cload=50p vdd=3.3 | missed |
+| trim_skew | at most 20 ns | 8.69, fast_hot | 8.69, fast_hot | met |
 | bias_current | reported | 1.38, fast_hot | 1.38, fast_hot | reported |
-| model_crossover_agreement | at most 20 % | 7.34, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | 11.15, slow_cold_bcs cload=50p iload=10m vdd=1.8 | met |
-| model_psrr_1k_agreement | at most 3 dB | 0.931, slow_cold cload=0 iload=10m vdd=1.8 | 0.44, fast_hot cload=0 iload=10m vdd=1.8 | met |
-| amp_rejection | at least 56 dB | 45.44, fast_hot | 45.44, fast_hot | missed |
-| core_supply_current | at least 10 uA, at most 80 uA | 40.76, ff | not run | met |
-| latchup_tie_distance | at most 20 um | 11.9, tt | not run | met |
+| model_crossover_agreement | at most 20 % | 5.5, slow_cold_bcs cload=50p iload=10m vdd=1.8 | 9.61, slow_cold_bcs cload=50p iload=10m vdd=1.8 | met |
+| model_psrr_1k_agreement | at most 3 dB | 0.201, slow_cold_bcs cload=0 iload=10m vdd=1.8 | 0.823, slow_cold cload=0 iload=10m vdd=1.8 | met |
+| mirror_pole | reported | 6.907, slow_cold | 6.907, slow_cold | reported |
+| noise_fold_share | reported | 78.26, fast_hot_1v8 iload=100u vdd=1.8 | 77.99, fast_hot_1v8 iload=100u vdd=1.8 | reported |
+| amp_rejection | at least 56 dB | 54.57, fast_hot | 54.57, fast_hot | missed |
+| core_supply_current | at least 10 uA, at most 80 uA | 46.93, ff | not run | met |
+| latchup_tie_distance | at most 20 um | 15.4, tt | not run | met |
 | wide_metal1_space | at least 0 um | 2.48, tt | not run | met |
 | wide_metal2_5_space | at least 0 um | 0.16, tt | not run | met |
 
 "not run" means that the row has no schematic run: the last four rows judge the drawn core
-only. Every schematic and extracted run gave its figure. trim_skew, bias_current and
-amp_rejection come from block benches, which simulate their block's schematic in both runs. In
-the CI run one of the 90 trim samples (slow_cold, 12) gave its figures only when the bench ran
-its check again with the supply sweep from the other end. psrr_1k on the extracted core reads
-about 3.5 dB high, since the simulator's shunt on every node draws a few nA from FB through the
-extracted pair's 60 fingers (Runs outside CI, The shunt conductance); without it the figure at
-tt is 64.0 dB rather than 67.5 dB. The planted faults were all caught in the same CI run: the
-swapped tree by regulation_tt (87.6 mV), Cc on the mirror side by model_crossover_agreement
-(218 to 259%), and the missing substrate ties by the kit's DRC (LU.b, 65 places).
+only. Every schematic and extracted run gave its figure. trim_skew, bias_current, mirror_pole and
+amp_rejection come from block benches, which simulate their block's schematic in both runs.
+psrr_1k on the extracted core reads high, since the simulator's shunt on every node draws a
+few nA from FB through the extracted pair's 60 fingers: 3.5 dB at tt with the landed amplifier,
+not measured again for the resized one (Runs outside CI, The shunt conductance). The planted faults were all caught in the same CI run: the swapped tree by
+regulation_tt (81.9 mV), both halves of Cc on the mirror side by model_crossover_agreement (22.3
+to 29.2%), and the missing substrate ties by the kit's DRC (LU.b, 69 places).
 
 ## Curves
 
@@ -204,8 +200,8 @@ mismatch (2.18 mV sigma at VOUT at tt, 10 mA, from the psrr run of `make datashe
 output against trim code from the tap table, which the production trim uses to pick the code.
 
 At 10 mA the model lies within 0.04 to 0.20 dB of the extracted core at 1 kHz and 0.24 to 0.42 dB
-at 100 kHz, and its outer crossover within 0.3 to 5.5% of Tian's (model bench of the sign-off
-run of 2026-12-26, five corners, 0 and 50 pF), and within 0.66 to 0.85 dB and 2.1 to 9.6% on the
+at 100 kHz, and its outer crossover within 0.3 to 5.5% of Tian's (model bench of the CI run
+named above, five corners, 0 and 50 pF), and within 0.66 to 0.85 dB and 2.1 to 9.6% on the
 schematic (the model bench's schematic run named above). At the light loads of the PSRR plot it
 reads within 0.7 dB of the transistors from 10 Hz to 10 MHz. The worse agreement of the landed
 amplifier below a few kHz (design notes, The model's PSRR below a few kHz) does not show with
@@ -226,20 +222,23 @@ compares cells with a Verilog model, prints N/A.
   estimated wire loads, in every run.
 - The output noise is an estimate from .noise, not a measured or transient figure.
 - The block benches (amp, bias, divider) simulate their block's schematic, so the rows trim_skew,
-  bias_current and amp_rejection have schematic figures only.
-- Rows in `signoff/pending`, which CI prints: amp_rejection (45.4 dB worst against 56), missed
-  at every corner; the budget's equation does not describe how GATE follows VIN, and three
-  changes that were tried cost stability margin or fall short at 3.3 V (design notes, the
-  rejection budget row). sink_speedup (1.02 worst against 1.5), where the pass supplies most of
-  the sink's extra current once VOUT falls (design notes, the sink does not speed up the release
-  enough). And the loop at VIN = 1.5 V, slow_cold, 10 mA, 0 pF, a run outside CI where ngspice
-  found no operating point.
+  bias_current, mirror_pole and amp_rejection have schematic figures only.
+- Rows in `signoff/pending`, which CI prints: amp_rejection (54.6 dB at fast_hot against 56,
+  met at the other four corners), whose equation does not describe how GATE follows VIN, while
+  psrr_1k reads 71.5 dB or more; sink_speedup (0.95 worst against 1.5), where the pass supplies
+  most of the sink's extra current once VOUT falls; and overshoot_no_load_hot (248.1 mV against
+  200), the release to 0 mA at 0 pF at ss and 85 C, where the sink trips too late. The last two
+  are left for the sink's rework for fast load edges (design notes, The release to no load at
+  slow_cold_bcs).
 - A ramped run can still stop on a NaN of the kit's MOS model, which has no limiting of its
   terminal voltages, since ngspice then retries from the failed iterate. The benches hold their
   time step short through the ramp, and every run of the CI and schematic runs named above gave
   its figure, but the fault stands in the pending list as a tool row (design notes, NaN on the
   supply ramp).
-- psrr_1k reads about 3.5 dB high on the extracted core because of the simulator's shunt
-  conductance (see the notes under the table).
+- psrr_1k reads high on the extracted core because of the simulator's shunt conductance (see
+  the notes under the table).
 - Runs outside CI (the crossings of the corners, a slow ramp through dropout, a live trim
-  change, the loop on mismatch samples) are recorded in Runs outside CI.
+  change, the loop on mismatch samples, and the untrimmed output on 200 samples a corner) are
+  recorded in Runs outside CI and in the design notes.
+- The power-down mode, a current limit, the sink for 100 ns load edges and the drawn pass,
+  sink and macro are not built.

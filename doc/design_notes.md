@@ -636,9 +636,12 @@ from no load.
 
 gm1 is 38.3 uS at tt (amp bench, schematic), 2.96 times the landed 12.97 uS, and Gm at GATE
 1.18 times the landed. The mirror node's pole reads 5.3 to 6.9 MHz at the five corners against
-an outer crossover of at most 1.14 MHz (amp and loop benches, schematic, runs of 2026-12-25),
-4.6 times over, where R20 asks three. The quiescent current reads 54.9 uA at tt and 3.3 V on
-the schematic against 49.5 uA landed, 5.1 uA under the limit for the blocks still to come.
+an outer crossover of at most 1.14 MHz (amp and loop benches, `make schematic` at commit
+b248b79, 2026-12-26), 4.6 times over, where R20 asks three. The quiescent current reads 54.9
+uA at tt and 3.3 V on the schematic (54.6 uA extracted) against 49.5 uA landed, 5.1 uA under
+the limit for the blocks still to come. At fast_hot and 3.3 V it reads 70.2 uA on the
+schematic, where the specification holds it at typical alone; the bias runs 1.38 times its
+typical current there.
 The rejection budget's own row, beta (1 + M)/2 gm1 R_dn, reads 54.6 to 59.0 dB against 45.4 to
 49.7 dB, and still misses 56 dB at fast_hot.
 
