@@ -17,7 +17,7 @@ xtail tail PB VIN VIN sg13_hv_pmos w=24u l=2u ng=3 as=7.2p ad=7.2p ps=51.6u pd=5
 xref_source nfold PB VIN VIN sg13_hv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=17.2u pd=17.2u
 xref_diode nfold nfold VSS VSS sg13_hv_nmos w=4u l=16u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
-* fold sinks, 13.5 uA each at tt: 1.5 uA of the pair and 12 of the branch
+* fold sinks, about 14 uA each at tt: 1.5 uA of the pair and 12.5 of the branch
 * Their current noise reaches GATE one to one, so they run long at a low gm/I (W/L 3.4, about
 * 0.3 V of VDS) with 860 um2 each against flicker.
 xsink_m fold_m nfold VSS VSS sg13_hv_nmos w=54u l=16u ng=4 as=16.2p ad=16.2p ps=112.8u pd=112.8u
@@ -31,7 +31,7 @@ xcas_o GATE ncas fold_o VSS sg13_hv_nmos w=150u l=0.5u ng=15 as=45p ad=45p ps=31
 * top mirror 1:1, 12 uA each
 * The mirror side's noise reaches GATE times the ratio, so 1:1 and not 1:4. W/L 8 keeps the
 * output device's saturation above GATE's ceiling of VIN - 0.2 V, and 6 um of length cuts
-* its flicker while the mirror pole stays near 10 MHz.
+* its flicker while the mirror pole stays above 5 MHz.
 xtop_m mirror mirror VIN VIN sg13_hv_pmos w=49u l=6u ng=4 as=14.7p ad=14.7p ps=102.8u pd=102.8u
 xtop_o GATE mirror VIN VIN sg13_hv_pmos w=49u l=6u ng=4 as=14.7p ad=14.7p ps=102.8u pd=102.8u
 
