@@ -485,6 +485,9 @@ def main():
     admittances = pass_admittances(parts)
     resistor, _ = run(RZ.format(header=header, x_v=values["x_v"], rz=amplifier_rz()), folder, "rz")
     r_z, c_z = require(resistor, ["r_z", "c_z"])
+    if not (r_z > 0 and c_z >= 0):
+        print(f"model: Rz reads {r_z:.4g} ohm and {c_z:.4g} F, not a resistor", file=sys.stderr)
+        return 1
     g_top = 1 / (parts["r_string"] * (1 - parts["beta"]))
 
     # the core on the row's netlist

@@ -69,9 +69,9 @@ The model's PSRR below a few kHz). The row's limit is 46 dB.
 ## The smallest deck of the ramp fault
 
 `runs/crossings.toml` also holds the bench `nan_ramp`: the bias and the divider alone on the
-1 ms VIN ramp with steps of up to 2 us and the default trtol (design notes, NaN on the supply
+1 ms VIN ramp with steps of up to 1 us and the default trtol (design notes, NaN on the supply
 ramp). `make crossings` does not run it, since it is kept because it fails.
 
 | Case | Command | Result (schematic blocks) |
 |---|---|---|
-| tt, 1.8 V | `signoff sim runs/crossings.toml nan_ramp --schematic --corner tt` | stops with "Timestep too small" at 0.271 ms, naming xbias.n2 (run of 2026-12-25) |
+| tt, 1.8 V | `signoff sim runs/crossings.toml nan_ramp --schematic --corner tt` | stops with "Timestep too small" at 0.396 ms, naming nb (run of 2026-12-26 at 1 us steps; with 2 us steps, as first kept, it stopped at 0.271 ms until C_FF grew to 1.55 pF, and then ran through) |

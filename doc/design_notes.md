@@ -399,7 +399,9 @@ against 9.352 us, fast_hot_1v8, 0 pF, 0.1 mA, 3.3 V).
 This lowers the odds; it does not remove the fault, which lies in the model's missing limiting
 and in ngspice restarting from a failed iterate. The smallest deck we found that shows it is
 the bias and the divider alone on the 1 ms ramp with steps of up to 2 us (the bench nan_ramp of
-`runs/crossings.toml`), which stops at 0.27 ms at tt, while 1.5 and 3 us steps pass. It stands in
+`runs/crossings.toml`), which stops at 0.27 ms at tt, while 1.5 and 3 us steps pass. Once C_FF
+grew to 1.55 pF that deck ran through at 2 us and stopped at 0.40 ms with 1 us steps, so it now
+takes steps of up to 1 us (run of 2026-12-26). It stands in
 the pending list as a tool row.
 
 ## The model's PSRR below a few kHz
