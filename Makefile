@@ -8,7 +8,7 @@ RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 # the venv's KLayout module draws with the kit's PCells
 KLAYOUT_PYTHON ?= $(PYTHON)
 
-BENCHES := regulation no_load trim dropout quiescent loop psrr load_step startup bias_startup noise model amp bias divider
+BENCHES := regulation no_load trim dropout quiescent loop psrr load_step fast_release loop_sink_on startup bias_startup noise model amp bias divider
 
 .PHONY: all venv test pytest signoff results schematic layout crossings datasheet offset clean $(BENCHES)
 
@@ -63,12 +63,12 @@ crossings: venv $(GDS)
 	$(RUN) $(SIGNOFF) sim $(CROSSINGS) dropout_ramp --corner slow_cold --samples 0 --out build/crossings/dropout_ramp
 	$(RUN) $(SIGNOFF) sim $(CROSSINGS) trim_step -j 4 --corner tt,slow_cold,fast_hot --at vdd=3.3 --samples 0 --out build/crossings/trim_step
 	$(RUN) $(SIGNOFF) sim $(CROSSINGS) loop -j 4 --samples 30 --corner tt,slow_cold_bcs --at vdd=1.8 --at iload=0,100u --at cload=50p --out build/crossings/loop_mismatch
-	$(RUN) $(SIGNOFF) sim $(CROSSINGS) loop_sink_on -j 4 --corner tt,slow_cold_bcs,fast_hot_1v8 --at vdd=1.8 --at iload=0 --at cload=0,50p --samples 0 --out build/crossings/loop_sink_on
 
 # runs outside CI for the datasheet's plots, on the extracted core, then the plots in doc/plots
 DATASHEET := runs/datasheet.toml
 datasheet: venv $(GDS)
 	$(RUN) $(SIGNOFF) sim $(DATASHEET) load_step_wave --corner tt --at vdd=1.8 --at cload=50p --out build/datasheet/load_step
+	$(RUN) $(SIGNOFF) sim $(DATASHEET) fast_release_wave --corner tt --at vdd=1.8 --at iload=10m --at cload=0 --out build/datasheet/fast_release
 	$(RUN) $(SIGNOFF) sim $(DATASHEET) trim -j 3 --corner tt --samples 30 --out build/datasheet/trim
 	$(RUN) $(SIGNOFF) sim $(DATASHEET) dropout_load -j 3 --corner slow_cold --at iload=0.1m,1m,3m,10m --out build/datasheet/dropout
 	$(RUN) $(SIGNOFF) sim $(DATASHEET) startup_wave --corner tt --at vdd=1.8 --at iload=10m --at cload=50p --out build/datasheet/startup

@@ -5,7 +5,7 @@ vref vref 0 0.6
 vtrim trim_high 0 1.2
 rtrim trim_high trim3 1k
 cgate gate 0 5p
-xcore vin 0 vref sense gate sense trim3 0 0 0 nb murlo_core
+xcore vin 0 vref sense gate sense trim3 0 0 0 nb fb murlo_core
 
 .control
 set num_threads=1

@@ -1,7 +1,8 @@
-* loop_sink_on: the loop deck with the sink's gate held at its peak drive, a run outside CI
-* 0.92 V on the gate draws about 1.1 mA at tt, the peak of a release (load_step, schematic).
+* loop_sink_on: the loop deck with the sink's gate held above its highest peak drive
+* The fast_release runs on the extracted core peak at 1.32 V on the gate (slow_cold, 3.3 V,
+* 50 pF, from 10 mA), so 1.35 V holds the sink at least as far on as any release does.
 .include $ROOT/benches/loop.sp
-vhold xdut.xsink.drive 0 0.92
+vhold xdut.xsink.drive 0 1.35
 
 .control
 op

@@ -105,12 +105,12 @@ vpass_gate pass_gate 0 dc {gate_v} ac 0
 vpass_out pass_out 0 dc {vout_v} ac 0
 xpass pass_in pass_gate pass_out murlo_pass
 
-* sink at rest
+* sink at rest, FB at VREF
 vsink_in sink_in 0 dc {{vdd}}
 vsink_out sink_out 0 dc {vout_v}
-vsink_gate sink_gate 0 dc {gate_v}
+vsink_reference sink_reference 0 dc 0.6
 xbias sink_in 0 nb pb_sink murlo_bias
-xsink sink_in 0 sink_out sink_gate nb murlo_sink
+xsink sink_in 0 sink_out sink_reference sink_reference nb murlo_sink
 
 * divider at code 1000
 vdivider_in divider_in 0 dc {{vdd}} ac 0
@@ -236,7 +236,7 @@ echo "core_vout_v = $&vout_v"
 def core_run(name, source, frequency, probe, probe_name):
     """One AC point with one source on: the probe, FB and SENSE, each as its real and imaginary part."""
     lines = [f"alter {source} acmag=1", f"ac lin 1 {frequency} {frequency}"]
-    for label, signal in ((probe_name, probe), ("fb", "v(xdut.xcore.fb)"), ("sense", "v(sense)")):
+    for label, signal in ((probe_name, probe), ("fb", "v(xdut.fb)"), ("sense", "v(sense)")):
         for part in ("real", "imag"):
             lines.append(f"let value = {part}({signal})")
             lines.append(f'echo "{name}_{label}_{part[:2]} = $&value"')

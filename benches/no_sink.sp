@@ -1,7 +1,7 @@
 * murlo_no_sink: the regulator without its sink, for the benches that compare the two
 * Its wire loads copy those of murlo_loops, with GATE and SENSE joined as in murlo.
 .subckt murlo_no_sink VIN VSS VOUT VREF TRIM3 TRIM2 TRIM1 TRIM0
-xcore VIN VSS VREF VOUT GATE VOUT TRIM3 TRIM2 TRIM1 TRIM0 NB murlo_core
+xcore VIN VSS VREF VOUT GATE VOUT TRIM3 TRIM2 TRIM1 TRIM0 NB FB murlo_core
 xpass VIN GATE VOUT murlo_pass
 cwire_gate GATE VSS 60f
 cwire_gate_pass GATE VSS 40f

@@ -6,9 +6,9 @@ xloops VIN VSS VOUT VREF TRIM3 TRIM2 TRIM1 TRIM0 GATE GATE VOUT murlo_loops
 * The loop bench opens GATE and SENSE here with its Tian probes, so the
 * top is written once with both nets split into a driving and a driven side.
 .subckt murlo_loops VIN VSS VOUT VREF TRIM3 TRIM2 TRIM1 TRIM0 GATE GATE_PASS SENSE
-xcore VIN VSS VREF SENSE GATE VOUT TRIM3 TRIM2 TRIM1 TRIM0 NB murlo_core
+xcore VIN VSS VREF SENSE GATE VOUT TRIM3 TRIM2 TRIM1 TRIM0 NB FB murlo_core
 xpass VIN GATE_PASS VOUT murlo_pass
-xsink VIN VSS VOUT GATE_PASS NB murlo_sink
+xsink VIN VSS VOUT FB VREF NB murlo_sink
 
 * wire loads, estimated
 cwire_gate GATE VSS 60f

@@ -153,6 +153,15 @@ def read_load_step(runs):
             "load": load, "figures": figures}
 
 
+def read_fast_release(runs):
+    folder = run_folder(runs, "fast_release")
+    run = case(folder, "fast_release_wave", "tt", cload="0", iload="10m", vdd="1.8")
+    time, vout, vout_bare, load, sink = read_columns(run / "waves.txt", 5)
+    figures = read_figures(run / "run.log", ["overshoot_mv", "overshoot_no_sink_mv", "peak_v", "peak_no_sink_v"])
+    return {"folder": folder, "run": run, "time": time, "vout": vout, "vout_bare": vout_bare,
+            "load": load, "sink": sink, "figures": figures}
+
+
 def read_trim(runs):
     folder = run_folder(runs, "trim")
     benches = folder / "spec" / "trim"
@@ -263,6 +272,31 @@ def draw_load_step(data, out):
     axes[0, 0].legend(fontsize=7, loc="lower right")
     fig.tight_layout(rect=(0, 0.02, 1, 1))
     save(fig, out, "load_step.png")
+
+
+def draw_fast_release(data, out):
+    fig, axes = figure("fast_release_wave bench, tt, VIN 1.8 V, 0 pF: 10 to 0.1 mA in 100 ns", data["folder"],
+                       nrows=2, sharex=True, gridspec_kw={"height_ratios": [3, 1]})
+    time = data["time"] * 1e6
+    inside = (time >= 14.8) & (time <= 18)
+    figures = data["figures"]
+    top, bottom = axes
+    top.plot(time[inside], data["vout"][inside], color="C0", label="with the sink")
+    top.plot(time[inside], data["vout_bare"][inside], color="C3", linestyle="--", label="without the sink")
+    top.text(0.97, 0.95, f"overshoot {figures['overshoot_mv']:.0f} mV\n"
+             f"{figures['overshoot_no_sink_mv']:.0f} mV without the sink",
+             transform=top.transAxes, ha="right", va="top", fontsize=7)
+    top.set_ylabel("VOUT (V)")
+    top.grid(True, linewidth=0.3)
+    top.legend(fontsize=7, loc="center right")
+    bottom.plot(time[inside], data["load"][inside] * 1e3, color="k", label="load")
+    bottom.plot(time[inside], data["sink"][inside] * 1e3, color="C0", label="sink")
+    bottom.set_ylabel("current (mA)")
+    bottom.set_xlabel("time (us)")
+    bottom.grid(True, linewidth=0.3)
+    bottom.legend(fontsize=7, loc="upper right")
+    fig.tight_layout(rect=(0, 0.02, 1, 1))
+    save(fig, out, "fast_release.png")
 
 
 def sample_offset(reading):
@@ -393,6 +427,11 @@ def record(data):
               f"  {show(step['run'])}: waves.txt, run.log",
               "    " + ", ".join(f"{name} = {value:.1f}" for name, value in step["figures"].items())]
 
+    fast = data["fast_release"]
+    lines += ["fast_release.png", f"  {show(fast['folder'])}, run of {run_date(fast['folder'])}",
+              f"  {show(fast['run'])}: waves.txt, run.log",
+              "    " + ", ".join(f"{name} = {value:.4g}" for name, value in fast["figures"].items())]
+
     trim = data["trim"]
     samples = trim["samples"]
     untrimmed = np.array([(figures["reading_v"] - TARGET) * 1e3 for figures in samples])
@@ -430,6 +469,7 @@ def record(data):
 PLOTS = {
     "psrr": (read_psrr, draw_psrr),
     "load_step": (read_load_step, draw_load_step),
+    "fast_release": (read_fast_release, draw_fast_release),
     "trim": (read_trim, draw_trim),
     "dropout": (read_dropout, draw_dropout),
     "startup": (read_startup, draw_startup),

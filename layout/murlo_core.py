@@ -390,9 +390,10 @@ def draw_pair(y):
     box("ThickGateOx", x - 1.0, y + ACTIV_Y - 1.0, right + 1.0, y + height - ACTIV_Y + 1.0)
     box("NWell", x - 1.4, y - 0.2, right + 1.4, y + height + 0.2)
     feedback_y, reference_y = y + middle - 0.3, y + middle + 0.3
-    horizontal("Metal2", spine_x("FB"), right, feedback_y)
+    horizontal("Metal2", spine_x("FB"), right_edge, feedback_y)    # out beside VREF to the sink
     via("Metal2", "Metal3", spine_x("FB"), feedback_y)
     trunk_joins["FB"].append(feedback_y)
+    label("FB", right_edge - 0.2, feedback_y)
     horizontal("Metal2", x, right_edge, reference_y)
     label("VREF", right_edge - 0.2, reference_y)
     return y + height

@@ -9,13 +9,13 @@ matters most. Every device is an sg13_hv MOS, an rppd resistor or a cap_cmim cap
  VIN ──┬──────────────┬─────────────────────────────┐
        │              │                             │
   ┌────┴────┐ NB, PB ┌┴────────────────┐  GATE  ┌───┴────┐
-  │  bias   ├───────►│ error amplifier ├───┬───►│  pass  │  2 mm sg13_hv PMOS
-  │ β-mult. │        │ PMOS-in folded  │   │    └───┬────┘
-  │+start-up│  VREF─►│ cascode, Cc into│   │        ├──────────── VOUT
-  └─────────┘   FB ─►│ the NMOS cascode│◄──┼── CC ──┤
-                     └─────────────────┘   │   ┌────┴─────┐
- TRIM[3:0]─►┌─────────────────────────┐    └──►│   sink   │  on while the pass
-            │ rppd string, 16 taps,   ├─► FB   │          │  has surplus current
+  │  bias   ├───────►│ error amplifier ├───────►│  pass  │  2 mm sg13_hv PMOS
+  │ β-mult. │        │ PMOS-in folded  │        └───┬────┘
+  │+start-up│  VREF─►│ cascode, Cc into│            ├──────────── VOUT
+  └─────────┘   FB ─►│ the NMOS cascode│◄────── CC ─┤
+                     └─────────────────┘       ┌────┴─────┐
+ TRIM[3:0]─►┌─────────────────────────┐ VREF ─►│   sink   │  on while FB is
+            │ rppd string, 16 taps,   ├─► FB ─►│          │  23 mV over VREF
             │ binary tree, C_FF       │◄─ SENSE└──────────┘
             └─────────────────────────┘
      core = bias + error amplifier + Cc + divider
@@ -38,11 +38,14 @@ through a tree of NMOS switches, and C_FF (1.55 pF) from SENSE to FB keeps the f
 capacitive divider at the loop's frequencies whatever the switches' resistance, with a little
 lead at no load. The bias is a cascoded beta
 multiplier whose start-up has no zero-current state at DC: a weak always-on pull-up lifts a
-node that turns the start-up on until the bias runs. The sink turns on when VOUT rises faster
-than about 0.07 V/us, through a 2 pF capacitor into a current comparator, but only while a
-1/2000 replica of the pass says the pass carries less than about 1.5 mA; a trip also arms a
-timer that keeps a small hold current on for a few microseconds while the amplifier shuts the
-pass. The circuit is described block by block in `circuits/`, and the design choices and the
+node that turns the start-up on until the bias runs. The sink is a transconductor from FB and
+VREF straight into the gate of a 70 um NMOS on VOUT. Its input pair is 2:1, so it holds the
+gate at VSS until FB is about 23 mV above VREF (VOUT about 46 mV above its value), which a
+recovery from below never reaches, and pushes the gate up beyond that. It draws 1 uA at rest,
+and its tail grows with VOUT's rise through a 2 pF capacitor into a diode, so on a load that falls in
+100 ns the sink takes milliamperes within tens of nanoseconds; once VOUT stops rising the tail
+falls back, the gate keeps its charge, and the sink carries about the surplus while the
+amplifier shuts the pass. The circuit is described block by block in `circuits/`, and the design choices and the
 failures met on the way are in the [design notes](doc/design_notes.md) and the
 [design review](doc/design_review.rst).
 
@@ -60,8 +63,9 @@ rails: the divider's serpentine of nine rows with a dummy at each row end and th
 beside it, the tree switches over their taps, the fold sinks interleaved as o m o m m o m o
 between dummies, the cascodes, the input pair as a common centroid in two rows (ABBA over BAAB)
 with a dummy finger at each end, and the PMOS row with the top mirror interleaved as
-o m m o o m m o between dummies. The pass device and the sink are not drawn; they stay schematic
-with their wire loads.
+o m m o o m m o between dummies. FB leaves the cell on a Metal2 line beside VREF for the sink's
+comparator. The pass device and the sink are not drawn; they stay schematic with their wire
+loads.
 
 `signoff/murlo_core.toml` holds the core alone: the kit's DRC, LVS against the four schematic
 files and extraction, with one short row (the current from VIN after a ramp, SENSE held at

@@ -756,3 +756,161 @@ After, every sample lies inside with 32 sigmas or more to spare: the sinks (860 
 and the top mirror (294 um2 each) have 11 to 18 times the landed area, and the 1:1 mirror no
 longer weighs the mirror side four times. The model's offset part reads 1.91 to 2.39 mV of
 sigma at VOUT (model bench, schematic), against 2.47 to 2.65 mV from the samples.
+
+## The sink for fast load edges
+
+A load that falls from 10 to 0.1 mA in 100 ns drove VOUT to 1.78 V with the landed sink (tt,
+1.8 V, 0 pF, a scratch run of the fast_release deck on the schematic, 2026-12-26). The
+replica qualifier held the sink off until the pass was under 1.5 mA, and the sink's 1.8 pF gate
+at 15 uA of drive then needed about 100 ns more (R24). This entry is the rework: the budget on
+paper, the trials, and the sink kept.
+
+### The budget on paper
+
+The release at tt, 1.8 V and 0 pF, with the landed pass, amplifier and sink:
+
+- Output node. With no load capacitor VOUT carries Cc (3.7 pF into the cascode's source, which
+  follows VOUT once the cascode cuts off), the rate capacitor (2 pF into a diode that conducts
+  on a rise), C_FF (1.55 pF to FB, which follows at about 0.6), about 0.2 pF of wires and the
+  drains of pass and sink: 3 to 7 pF. A surplus of a few mA lifts it by 0.5 to 1 V/us.
+- GATE. 4.5 pF pulled up by at most the top mirror's 12.5 uA, 2.8 V/us. At 10 mA the pass's
+  gm of about 67 mS turns that into 0.19 mA/ns, twice the edge's 0.1 mA/ns, but at 1 mA its
+  20 mS give 0.06 mA/ns, so the surplus builds at the end of the edge, where the pass's current
+  is small and the load's still falling.
+- A level clamp. With VOUT held 50 mV up, FB is 25 mV above VREF and the 3 uA tail steers
+  about 1 uA into GATE: 0.2 V/us, so the pass shuts in 1 to 2 us while the sink carries the
+  surplus, up to about 6 mA at the end of the edge.
+- Sink gate charge. At the gate drive a transconductor in the VREF-FB region can give (its
+  tail node sits near VREF + VSG, about 1.4 V, so the gate reaches about 1.3 V), 70 um of
+  0.45 um HV NMOS carry 4 to 6 mA, on about 0.2 pF of gate. Reaching that in 30 ns takes
+  about 9 uA of drive.
+- Detector current. The budget gives the detector 1 uA at rest. 0.5 uA moves 0.2 pF by 1.3 V in
+  0.5 us, 15 times too slow, so the drive has to come from the event itself: a rate capacitor
+  into a diode at rest current I_0 is a voltage follower, whose current grows as
+  I_0 exp(dV/n U_T) up to Cd dV/dt. With I_0 = 0.14 uA and three times gain, 10 uA comes
+  about 110 mV into the rise, so we expected the sink on by 110 to 150 mV.
+- Loop with the sink on. A sink whose gate is held is a DC load on VOUT beside the pass, which
+  the loop margins already cover. The clamp's own loop (VOUT, FB, the transconductor's
+  integrator on the gate, the sink, VOUT's capacitance) has two integrators; it stays quiet
+  only while the transconductor's current is small, which holds once the rate current dies
+  at the peak.
+
+| Candidate | Sink on after | Current bounded by | Rest current | Risk |
+|---|---|---|---|---|
+| landed sink, replica replaced by the level | 1.8 pF x 0.9 V / 15 uA, about 110 ns | the replica's steal, gone | 0.56 uA | too slow on paper |
+| comparator and inverters, the sink's gate at VOUT or VSS | the comparator's delay, 10 to 30 ns | the average over a chatter | 0.7 uA | ripple of surplus x delay / C at 3 to 7 pF |
+| transconductor into the gate, its tail made by the rate | 30 to 60 ns, from the exp law | the rate current, gone at the peak | 1 uA | an integrator on the gate |
+| ideal clamp at 1.25 V (behavioural) | at once | the clamp | none | the best any clamp at 50 mV can do |
+
+### Trials on the schematic
+
+Scratch copies of the sink, fast_release deck (the 10 mA release at 0 pF and 1.8 V unless
+noted), schematic, runs of 2026-12-26. The overshoot is above the final value.
+
+| Trial | Overshoot, mV | Undershoot, mV | Settling, us | What we saw |
+|---|---|---|---|---|
+| landed sink | 579 | 0 | 1.58 | VOUT up to 1.78 V, where the pass runs out of drain voltage |
+| ideal clamp at 1.25 V, 1 S, five corners, 10 and 1 mA, 0 and 50 pF | 45 to 54 | up to 38 | up to 2.10 | the clamp takes up to 6.4 mA; the pass shuts as the amplifier slews with 25 mV at FB |
+| comparator, three inverters on VOUT, sink 250 um | 593 | 424 | 1.58 | chatter at about 50 MHz, VOUT between 1.05 and 1.79 V (The sink as a relay) |
+| transconductor, tail of rest, rate x2 and a 1/2000 copy of the sink, sink 250 um | 358 | 0 | 1.37 | the sink on 70 ns after the edge; VOUT held 100 mV up after it (The threshold in moderate inversion) |
+| Cd 2 pF, tail x4, sink 150 um, 0.2 pF from VOUT to the gate | 292 | 0 | 1.19 | |
+| copy 1/300 | 291 | 0 | 1.03 | |
+| rate diode and copy 16/0.5 um, pair 40 and 20 um at 0.5 um | 171 | 0 | 1.18 | 190 mV worst at five corners, 0 pF |
+| without the 0.2 pF capacitor | 133 | 0 | 1.16 | 138 mV worst at three corners |
+| sink 100 um | 128 | 0 | 1.12 | |
+| detector rest current brought to 1 uA (The rate copy's drain) | 156 worst | 0 | 1.43 worst | five corners, 0 pF |
+| the same at 50 pF | 557 | 300 | | oscillation at about 40 MHz (The clamp rang at 50 pF) |
+| without the sink copy, 50 pF | 164 worst | 0 | 2.42 worst | three corners, 10 and 1 mA |
+| a 1/1000 copy of the sink into GATE | 165 worst | 35 | 1.27 worst | the held-gate loop bench found no regulating state (The hand-over to GATE) |
+| the same at 1/2000 | 166 worst | 4 | 1.65 worst | held gate: VOUT 1.02 to 1.13 V |
+| half an NB unit to empty the gate, no copy | 186 worst | 0 | 1.27 worst | the 1 us release at 85 C overshot 199.9 mV (The leak on the sink's gate) |
+| kept: no copy, no leak, sink 70 um | 152 worst | 0 | 2.26 worst | four corners, 1.8 and 3.3 V, 10 and 3 mA, 0 and 50 pF |
+
+### The sink kept
+
+The sink is a transconductor from FB and VREF straight into the gate of a 70 um sink. Its PMOS
+pair (40 um on FB, 20 um on VREF, both 0.5 um long) turns from pulling the gate down to pushing
+it up where FB is n U_T ln 2 above VREF, about 23 mV at 27 C, 46 mV on VOUT. At rest the FB
+side's larger current holds the gate at VSS through the NMOS mirror, and the sink draws 2 nA or
+less at fast_hot, 3.3 V on 30 mismatch samples (an op deck of the regulator, schematic). The
+tail is one bias unit plus three times a reference fed by the rate diode, which rests at one
+unit and follows VOUT through 2 pF: on a rise its current grows exponentially and the
+transconductor slews the gate at up to tens of V/us; at the peak the rate current dies, and the
+gate keeps its charge, so the sink carries about the surplus there and falls off at the rest
+current as VOUT comes down. There is no replica, no timer and no gate capacitor: the level
+decides, so a recovery from below, which never takes FB 23 mV up, leaves the sink off. The
+detector draws 1.00 uA at tt and 3.3 V (0.71 at slow_cold, 1.37 at fast_hot, schematic op).
+
+FB leaves the core on a Metal2 line beside VREF to the core's right edge, and the model takes
+the comparator's gate on FB with the rest of FB's capacitance, since it measures FB on the
+whole regulator.
+
+On the extracted core the fast_release runs give 81.9 to 154.1 mV of overshoot, at most 0.06 mV
+of undershoot and 0.37 to 2.40 us of settling (60 cases, scratch runs of 2026-12-26), and the
+gate peaks at 1.32 V. The loop with the gate held at 1.35 V keeps 56.2 deg or more (loop_sink_on,
+20 cases). The release at 1 us edges to 0 mA at ss, 85 C, fast passives and 0 pF (the own row
+overshoot_no_load_hot) falls from 248.1 to about 146 mV. sink_speedup reads lower than before
+(0.77 at worst on the extracted core, against 0.95): the clamp holds VOUT about 50 mV up and
+then, after the peak, VOUT sits about 30 mV up while the amplifier finishes shutting the pass at
+no load, where the copy without the sink, 200 mV up, drives the amplifier harder. Both settle in
+2 to 2.6 us. The row stays open.
+
+### The sink as a relay
+
+A comparator that switched the sink's gate between VSS and VOUT through three inverters
+chattered at about 50 MHz, with VOUT between 1.05 and 1.79 V. The sink at its full 9 mA pulled
+VOUT down faster than the comparator could turn, and the comparator's tail, fed through the
+rate diode, was cut whenever VOUT fell, so it turned back late. A relay holds the surplus only
+on average, and with 3 to 7 pF on VOUT each late turn is hundreds of mV. The gate is now driven
+by a current, which bounds how fast the sink can change.
+
+### The threshold in moderate inversion
+
+With the tail boosted to 10 uA and more, the first pair (16 and 8 um at 1 um) left weak
+inversion, and a W ratio of 2 then sets a threshold of about 0.3 times the overdrive in place of
+n U_T ln 2. The clamp held FB 60 to 85 mV above VREF, VOUT 120 to 170 mV up. With the pair at
+40 and 20 um and 0.5 um it still held FB 55 to 60 mV up while the sink's copy kept the tail
+large. The pair is now that wider one and the copy is gone (The clamp rang at 50 pF), so the
+tail falls back after the peak: FB stands 35 mV above VREF just after it and 17 mV up as the
+sink decays (tt, 10 mA, 0 and 50 pF, schematic).
+
+### The rate copy's drain
+
+With the rate diode and its copy at 0.5 um, the copy drew 2.8 times the diode's rest current,
+because its drain sits at about 1.2 V and the diode's at 0.5 V; the detector drew 2.47 uA at tt.
+Both are now 1 um long and the copy two thirds as wide, and the tail three times its reference,
+which brings the detector to 1.00 uA.
+
+### The clamp rang at 50 pF
+
+A copy of the sink's current added to the tail sped the sink up once it conducted, but at
+50 pF the clamp then rang at about 40 MHz, with VOUT from 0.90 to 1.76 V at tt. The copy kept
+the transconductor fast whatever VOUT did, so the gate's integrator and VOUT's capacitance made
+a loop with two integrators and no damping. Without the copy the tail falls to its rest current
+once VOUT stops rising, and the ringing is gone at every corner.
+
+### The hand-over to GATE
+
+A copy of the sink's current mirrored into GATE shut the pass faster after the peak (settling
+1.27 us worst in place of 2.42 us). But with the sink's gate held for the loop row, the copy
+drove 3.9 uA into GATE, more than the amplifier's net pull-down of about one tail (3 uA), and
+the operating point had the pass off and VOUT at 0. At 1/2000 the amplifier held GATE, but with
+FB 55 mV low, and VOUT sat 70 to 180 mV under its value. The hand-over acts with the amplifier
+on a release and against it whenever the sink is on at rest, and it speeds the release by
+0.7 us that the settling rows do not need, so it was left out.
+
+### The leak on the sink's gate
+
+Half an NB unit on the gate (no current at rest, since the gate sits at VSS) emptied the gate
+after the peak and cut the settling to 1.27 us, but it also took from the first microamperes
+that charge the gate: the 100 ns release overshot 186 mV, and at 1 us edges, where the rate
+current is small, the release to no load at ss and 85 C overshot 199.9 mV. Left out.
+
+### Fast release bench
+
+The fast_release deck ramps VIN over 5 us, holds the load at its first level until 15 us, and
+reads the 7 us after the edge, so a run on the extracted core takes about 33 s (60 runs, 4.3
+minutes on 8 cores). Its steps of up to 10 ns, with the step guard through the ramp, were checked
+against a run at 1 ns steps at tt, slow_cold and fast_hot_1v8, 1.8 V, 10 and 1 mA, 0 and 50 pF,
+on the extracted core: the overshoot moved by 0.4 mV at most, the settling by 0.002 us and the
+undershoot not at all. A run at 1 ns steps takes about 2.8 minutes.
