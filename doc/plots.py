@@ -155,7 +155,7 @@ def read_load_step(runs):
 
 def read_fast_release(runs):
     folder = run_folder(runs, "fast_release")
-    run = case(folder, "fast_release_wave", "tt", cload="0", iload="10m", vdd="1.8")
+    run = case(folder, "fast_release_wave", "tt", cload="0.0", iload="10m", vdd="1.8")
     time, vout, vout_bare, load, sink = read_columns(run / "waves.txt", 5)
     figures = read_figures(run / "run.log", ["overshoot_mv", "overshoot_no_sink_mv", "peak_v", "peak_no_sink_v"])
     return {"folder": folder, "run": run, "time": time, "vout": vout, "vout_bare": vout_bare,

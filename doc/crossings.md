@@ -3,15 +3,18 @@
 The specification's corners hold slow transistors with cold and fast with hot. These runs take
 the crossings between them, and a few cases at the top level that the CI rows do not reach.
 `make crossings` runs them all through `runs/crossings.toml`, which includes the sign-off
-configuration and adds the decks `dropout_ramp`, `trim_step` and `loop_sink_on` and the row
+configuration and adds the decks `dropout_ramp` and `trim_step` and the row
 `phase_margin_mismatch`. Every regulator run simulates the core extracted from its layout with
 the pass and the sink schematic; the block benches (bias, amp, divider) simulate their block's
 schematic. The runs below were made again on 2026-12-26 with `make -i crossings` at commit
-0d23c24, the resized amplifier of the noise work (design notes, Noise brought to the stretch
-row), and their folders are under `build/crossings/`, which is not committed. `make crossings`
-stops at its first line that misses a row, and amp_rejection, which is pending, misses at ss
-and 85 C, so the target ran with make's -i to reach every line. The shunt conductance and the
-ramp fault's deck below were not run again.
+bfdd3ef, the sink reworked for fast load edges (design notes, The sink for fast load edges),
+and their folders are under `build/crossings/`, which is not committed. `make crossings`
+stops at its first line that misses a row, and amp_rejection and sink_speedup, which are
+pending, miss at ss and 85 C and at ff and -40 C, so the target ran with make's -i to reach
+every line. The block benches gave the same figures as in the run before at commit 0d23c24,
+since no block of theirs changed. The loop with the sink held on, which was a run here, is now
+the row phase_margin_sink_on of CI. The shunt conductance's table and the ramp fault's deck
+below were not run again; the shunt conductance on the new benches has its own table.
 
 ## Blocks at the crossings
 
@@ -29,13 +32,12 @@ corner to the transistors (slow_cold_bcs, fast_hot_1v8).
 
 | Case | Command | Figures (extracted core) | Mended |
 |---|---|---|---|
-| Loop at VIN = 1.5 V, slow_cold, 10 mA, 0 and 50 pF | `signoff sim runs/crossings.toml loop --corner slow_cold --at vdd=1.5 --at iload=10m --at cload=0,50p --samples 0` | 0 pF: 103.3 deg (SENSE probe, 119.7 deg at GATE); 50 pF: 96.6 deg (GATE probe, the inner loop crossing at 24 MHz), 103.1 deg at SENSE | nothing; with the landed amplifier the 0 pF case found no operating point, and with the resized one it converges |
-| Slow VIN ramp down through dropout and back, slow_cold, 10 mA | `... dropout_ramp --corner slow_cold --samples 0` | dropout 135.7 mV going down and 138.0 mV coming back, VOUT 12.1 mV above its final value on the recovery | nothing |
-| Live TRIM change 0111 to 1000 at 3.3 V | `... trim_step --corner tt,slow_cold,fast_hot --at vdd=3.3 --samples 0` | the 11.0 mV step overshoots its new value by 15.6, 19.2 and 12.8 mV, dips 1.1 to 1.2 mV under the old value, and settles within 1 mV in 1.2, 1.5 and 1.0 us | nothing; no row holds this case (R8) |
-| Loop with the sink held at its peak (0.92 V on its gate), 0 mA, 0 and 50 pF, 1.8 V | `... loop_sink_on --corner tt,slow_cold_bcs,fast_hot_1v8 --at vdd=1.8 --at iload=0 --at cload=0,50p --samples 0` | the sink draws 1.07, 0.57 and 1.63 mA; margin 82.9 and 59.5 deg (tt), 79.8 and 59.3 deg (slow_cold_bcs), 85.8 and 58.3 deg (fast_hot_1v8) at 0 and 50 pF | nothing |
-| Load steps at ff, -40 C, 1.8 and 3.3 V | `... load_step --corner fast_hot --at temp=-40 --at vdd=1.8,3.3 --samples 0` | every load_step row met: undershoot 78.3 mV, overshoot 119.6 mV, settling 1.61 us, undershoot from 0 mA 120.7 mV, overshoot to 0 mA 118.3 mV, sink at rest 13 fA; sink_speedup 1.05 to 1.21 | nothing; sink_speedup missed as at every corner (pending) |
-| Load steps at ss, 85 C | `... load_step --corner slow_cold,slow_cold_bcs --at temp=85 --samples 0` | undershoot 102.2 mV, overshoot 177.6 mV (slow_cold_bcs, 0 pF, 1.8 V), settling 1.89 us, undershoot from 0 mA 169.8 mV, settling to 0 mA 1.99 us, sink at rest 28 pA; overshoot to 0 mA 248.1 mV at slow_cold_bcs, 0 pF, 1.8 V, over its limit of 200 (186.2 mV with the landed amplifier); sink_speedup 1.17 to 1.27 | not mended: kept as the own row overshoot_no_load_hot and listed in the pending list, for the sink's rework for fast load edges. A larger branch current and a smaller tail moved it by 7 mV at most (design notes, The release to no load at slow_cold_bcs) |
-| Phase margin on 30 mismatch samples, 0 and 0.1 mA, 50 pF, 1.8 V, tt and slow_cold_bcs | `... loop --samples 30 --corner tt,slow_cold_bcs --at vdd=1.8 --at iload=0,100u --at cload=50p` | 30 samples at each of the four cases: 0 mA 55.6 to 59.0 deg (tt) and 52.9 to 57.3 deg (slow_cold_bcs); 0.1 mA 55.1 to 56.1 deg (tt) and 54.9 to 56.4 deg (slow_cold_bcs) | nothing; the worst sample, 52.9 deg, is 2.0 deg under the nominal 54.9 deg |
+| Loop at VIN = 1.5 V, slow_cold, 10 mA, 0 and 50 pF | `signoff sim runs/crossings.toml loop --corner slow_cold --at vdd=1.5 --at iload=10m --at cload=0,50p --samples 0` | 0 pF: 102.3 deg (SENSE probe, 119.8 deg at GATE); 50 pF: 96.8 deg (GATE probe), 102.1 deg at SENSE | nothing |
+| Slow VIN ramp down through dropout and back, slow_cold, 10 mA | `... dropout_ramp --corner slow_cold --samples 0` | dropout 135.6 mV going down and 137.8 mV coming back, VOUT 12.3 mV above its final value on the recovery | nothing |
+| Live TRIM change 0111 to 1000 at 3.3 V | `... trim_step --corner tt,slow_cold,fast_hot --at vdd=3.3 --samples 0` | the 11.0 mV step overshoots its new value by 15.4, 19.2 and 12.6 mV, dips 1.1 to 1.2 mV under the old value, and settles within 1 mV in 1.21, 1.50 and 0.96 us | nothing; no row holds this case (R8) |
+| Load steps at ff, -40 C, 1.8 and 3.3 V | `... load_step --corner fast_hot --at temp=-40 --at vdd=1.8,3.3 --samples 0` | every load_step row met: undershoot 78.7 mV, overshoot 76.6 mV, settling 1.68 us, undershoot from 0 mA 121.2 mV, overshoot to 0 mA 76.4 mV, settling to 0 mA 1.96 us, sink at rest 0.11 pA; sink_speedup 0.96 and 0.97 | nothing; sink_speedup missed as at every corner (pending) |
+| Load steps at ss, 85 C | `... load_step --corner slow_cold,slow_cold_bcs --at temp=85 --samples 0` | undershoot 102.6 mV, overshoot 127.6 mV (slow_cold_bcs, 50 pF, 1.8 V), settling 2.05 us, undershoot from 0 mA 170.3 mV, overshoot to 0 mA 127.1 mV (122.4 mV at 0 pF, the case of overshoot_no_load_hot, 248.1 mV with the sink before), settling to 0 mA 2.41 us, sink at rest 48 pA; sink_speedup 0.97 to 1.11 | nothing; sink_speedup missed (pending) |
+| Phase margin on 30 mismatch samples, 0 and 0.1 mA, 50 pF, 1.8 V, tt and slow_cold_bcs | `... loop --samples 30 --corner tt,slow_cold_bcs --at vdd=1.8 --at iload=0,100u --at cload=50p` | 30 samples at each of the four cases: 0 mA 55.5 to 59.0 deg (tt) and 52.8 to 57.2 deg (slow_cold_bcs); 0.1 mA 55.4 to 56.4 deg (tt) and 55.4 to 56.7 deg (slow_cold_bcs) | nothing; the worst sample, 52.8 deg, is 2.1 deg under the nominal 54.9 deg |
 
 ## The shunt conductance
 
@@ -75,3 +77,21 @@ ramp). `make crossings` does not run it, since it is kept because it fails.
 | Case | Command | Result (schematic blocks) |
 |---|---|---|
 | tt, 1.8 V | `signoff sim runs/crossings.toml nan_ramp --schematic --corner tt` | stops with "Timestep too small" at 0.396 ms, naming nb (run of 2026-12-26 at 1 us steps; with 2 us steps, as first kept, it stopped at 0.271 ms until C_FF grew to 1.55 pF, and then ran through) |
+
+### On the fast-edge benches
+
+The same comparison was made on 2026-12-26 for the two benches of the fast-edge work at tt on
+the extracted core, from a copy of the project at commit bfdd3ef with the option removed:
+`signoff sim signoff/murlo.toml fast_release loop_sink_on --corner tt`, against scratch runs
+with the option of the same circuit, made just before that commit. All twelve fast_release
+cases ran without it; the two loop_sink_on cases at 10 mA gave no figure, since they were still
+in gmin stepping for an operating point with the sink held on when the run stopped, which is the
+failure the option is there for.
+
+| Figure at tt (extracted core) | With rshunt | Without |
+|---|---|---|
+| fast_release_overshoot, 12 cases | 93.2 to 144.5 mV | 93.1 to 144.5 mV, each within 0.3 mV |
+| fast_release_undershoot, 12 cases | 0.015 to 0.044 mV | 0.017 to 0.046 mV |
+| fast_release_settling, 12 cases | 0.509 to 1.914 us | 0.504 to 1.895 us, each within 0.02 us |
+| phase_margin_sink_on, 0.1 mA, 0 and 50 pF | 92.35, 60.95 deg | 92.37, 60.89 deg |
+| phase_margin_sink_on, 10 mA, 0 and 50 pF | 95.25, 69.06 deg | no operating point |
