@@ -1,4 +1,5 @@
-* fast_release: iload to 0.1 mA in 100 ns at 15 us, judged in the 7 us after the edge
+* fast_release: iload to 0.1 mA in 100 ns at 15 us, judged in the 7 us after the edge;
+* the matching rise back to iload at 22 us, printed and not held
 .include $ROOT/benches/pins.sp
 .include $ROOT/benches/load.sp
 .include $ROOT/circuits/murlo_core.sp
@@ -17,14 +18,14 @@ xdut vin 0 vout vref trim3 trim2 trim1 trim0 murlo
 cload vout 0 {cload}
 
 xload vout load_set load
-vload load_set 0 pwl(0 {iload} 15u {iload} 15.1u 100u 22u 100u)
+vload load_set 0 pwl(0 {iload} 15u {iload} 15.1u 100u 22u 100u 22.1u {iload} 25u {iload})
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4 trtol=1
 save v(vout) v(xdut.xloops.xsink.drive) @n.xdut.xloops.xsink.xmsink.nsg13_hv_nmos[ids]
 * 10 ns steps at most, checked against a 1 ns run (design notes, Fast release bench)
-tran 1n 22u 0 10n
+tran 1n 25u 0 10n
 let settled_ok = 1
 
 * before the edge: regulating and still
@@ -38,7 +39,9 @@ meas tran before avg v(vout) from=14u to=15u
 meas tran final avg v(vout) from=21u to=22u
 meas tran peak max v(vout) from=15u to=22u
 meas tran lowest min v(vout) from=15.1u to=22u
-if before < 0 | early < 0 | final < 0 | peak < 0 | lowest < 0
+let rise_lowest = -1
+meas tran rise_lowest min v(vout) from=22u to=25u
+if before < 0 | early < 0 | final < 0 | peak < 0 | lowest < 0 | rise_lowest < 0
   echo "fast_release: a measure failed"
   let settled_ok = 0
 end
@@ -72,12 +75,14 @@ if settled_ok > 0
   let overshoot_mv = 1000 * (peak - final)
   let undershoot_mv = 1000 * (final - lowest)
   let sink_peak_ma = 1000 * sink_peak
+  let rise_undershoot_mv = 1000 * (final - rise_lowest)
   echo "peak_v = $&peak"
   echo "overshoot_mv = $&overshoot_mv"
   echo "undershoot_mv = $&undershoot_mv"
   echo "settle_us = $&settle"
   echo "sink_peak_ma = $&sink_peak_ma"
   echo "drive_peak_v = $&drive_peak"
+  echo "rise_undershoot_mv = $&rise_undershoot_mv"
 end
 .endc
 .end

@@ -9,11 +9,12 @@ rsupply supply vin 1
 
 * Step guard for the VIN ramp. The kit's PSP model has no Newton limiting, and on a long step
 * while the blocks turn on an iterate can run off to kilovolts, where the model returns NaN and
-* the run stops (design notes, NaN on the supply ramp). The guard's edges every 25 ns hold the
-* step near 5 ns for 20 us, through the ramp and the start-up after it, and trtol=1 keeps it
+* the run stops (design notes, NaN on the supply ramp). The guard's edges every 10 ns hold the
+* step near 2 ns for 20 us, through the ramp and the start-up after it, and trtol=1 keeps it
 * short wherever a node still moves, so the rest of the record takes steps of up to 100 ns.
-* The guard drives only its own resistor.
-vstep_guard step_guard 0 pulse(0 1 0 25n 25n 25n 100n 200)
+* At 25 ns the run at ff, -40 C, code 1111 stopped at 2.4 us (design notes, NaN on the supply
+* ramp, a third time). The guard drives only its own resistor.
+vstep_guard step_guard 0 pulse(0 1 0 10n 10n 10n 40n 500)
 rstep_guard step_guard 0 1k
 xdut vin 0 vout vref trim3 trim2 trim1 trim0 murlo
 

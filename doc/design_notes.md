@@ -730,6 +730,17 @@ schematic the dropout sweep at slow_cold lost its operating point at VIN = 1.184
 the regulator had dropped out at 1.34 V, and the run counted as failed. The sweep now stops at
 1.2 V, under every dropout point that the row can judge.
 
+## NaN on the supply ramp, a third time
+
+The CI run at 8685a89 (clean clone, 2026-12-26) lost the figure of quiescent_fast_cold: the
+quiescent run at fast_hot, -40 C and 3.3 V stopped at 2.44 us, inside the ramp, at code 1111,
+with "Timestep too small ... trouble with node vref"; code 0000 had passed. The same deck with
+the step guard's edges every 10 ns (step near 2 ns), every 20 ns, or with a 20 us ramp, gave
+55.2 uA at that corner, and the 10 ns guard gave its figure at all five corners (scratch runs of
+the quiescent deck on the extracted core, 2026-12-26). itl4=50 still stopped at 2.44 us. The
+quiescent deck's guard now has 10 ns edges. The other ramped decks keep 25 ns; none of them
+has stopped since the entry NaN on the supply ramp, again.
+
 ## Untrimmed spread and the trim range
 
 Before the noise work, 30 mismatch samples at tt put about 27 mV of sigma on the untrimmed
@@ -909,8 +920,9 @@ current is small, the release to no load at ss and 85 C overshot 199.9 mV. Left 
 ### Fast release bench
 
 The fast_release deck ramps VIN over 5 us, holds the load at its first level until 15 us, and
-reads the 7 us after the edge, so a run on the extracted core takes about 33 s (60 runs, 4.3
-minutes on 8 cores). Its steps of up to 10 ns, with the step guard through the ramp, were checked
+reads the 7 us after the edge; the matching rise back to the first level at 22 us, printed and
+not held, adds 3 us. A run on the extracted core takes about 34 s (the 12 runs at tt, 6 at a
+time, 73 s on 8 cores, 2026-12-26), about 4.3 minutes for the 60 runs on 8 cores. Its steps of up to 10 ns, with the step guard through the ramp, were checked
 against a run at 1 ns steps at tt, slow_cold and fast_hot_1v8, 1.8 V, 10 and 1 mA, 0 and 50 pF,
 on the extracted core: the overshoot moved by 0.4 mV at most, the settling by 0.002 us and the
 undershoot not at all. A run at 1 ns steps takes about 2.8 minutes.
