@@ -68,7 +68,7 @@ crossings: venv $(GDS)
 DATASHEET := runs/datasheet.toml
 datasheet: venv $(GDS)
 	$(RUN) $(SIGNOFF) sim $(DATASHEET) load_step_wave --corner tt --at vdd=1.8 --at cload=50p --out build/datasheet/load_step
-	$(RUN) $(SIGNOFF) sim $(DATASHEET) fast_release_wave --corner tt --at vdd=1.8 --at iload=10m --at cload=0 --out build/datasheet/fast_release
+	$(RUN) $(SIGNOFF) sim $(DATASHEET) fast_release_wave --corner fast_hot_1v8 --at vdd=1.8 --at iload=10m --at cload=50p --out build/datasheet/fast_release
 	$(RUN) $(SIGNOFF) sim $(DATASHEET) trim -j 3 --corner tt --samples 30 --out build/datasheet/trim
 	$(RUN) $(SIGNOFF) sim $(DATASHEET) dropout_load -j 3 --corner slow_cold --at iload=0.1m,1m,3m,10m --out build/datasheet/dropout
 	$(RUN) $(SIGNOFF) sim $(DATASHEET) startup_wave --corner tt --at vdd=1.8 --at iload=10m --at cload=50p --out build/datasheet/startup

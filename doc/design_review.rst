@@ -10,9 +10,11 @@ sign-off run of 2026-12-25 with the core extracted from its layout (pass and sin
 unless marked otherwise. The runs outside CI are listed with their commands in
 ``doc/crossings.md``. Later rounds on the noise, the power-down mode, the drawn macro and fast
 load edges added R14 to R27. R14, R19 and R20 are built with the noise work, and R12, R13 and
-R23 say what it changed; the others are not built yet, so their last column names the row or
-run that will cover each one once its part lands. Figures of the noise work come from the CI
-run of 2026-12-26 at commit b248b79, core extracted, unless marked otherwise.
+R23 say what it changed; R24, R25 and R27 are built with the sink for fast load edges. The
+others are not built yet, so their last column names the row or run that will cover each one
+once its part lands. Figures of the noise work come from the CI run of 2026-12-26 at commit
+b248b79, and figures of the fast-edge work from the CI run of 2026-12-26 at commit 709c3fe, core
+extracted, unless marked otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -122,20 +124,25 @@ run of 2026-12-26 at commit b248b79, core extracted, unless marked otherwise.
        the divider and the bleed pull VOUT down; settling reaches 2.9 to 3.2 us.
      - breaks settling_no_load
      - the minimum load of R9, and a sink whose trip arms a timer that keeps a hold
-       current on its gate for 2 to 8 us while the amplifier shuts the pass.
+       current on its gate for 2 to 8 us while the amplifier shuts the pass. Since R24 there
+       is no timer: the sink's gate keeps its charge after the peak and falls off at the
+       transconductor's rest current.
      - own rows settling_no_load and overshoot_no_load at five corners, 0 and 50 pF: 2.15 us
-       and 154 mV worst, extracted.
+       and 154 mV worst, extracted; with the sink of R24, 2.54 us and 110.2 mV.
    * - R11
      - 0 to 10 mA at fast_hot_1v8, 0 pF, and the start-up ramp: a rate detector with the gain
        to reach 1 mA also fires on the recovery after a rising step and on start-up.
      - breaks the sink budget, risks undershoot_from_no_load
      - the rate detector (2 pF into a diode against two units) qualified by a 1/2000 replica
        of the pass that steals the drive above about 1.5 mA, so it stays off on a recovery and
-       on start-up, with a timed hold.
-     - own rows sink_rest_current (0.35 nA worst, extracted) and sink_speedup, which is
-       missed (1.02 to 1.43 against 1.5, extracted) and stands in the pending list with
-       its cause; undershoot_from_no_load: 199.0 mV worst (fast_hot, 50 pF, 1.8 V),
-       extracted. The loop with the sink held at its peak is a run outside CI.
+       on start-up, with a timed hold. Since R24 the rate only boosts the transconductor's
+       tail, the level (FB 23 mV above VREF, which a recovery from below does not reach)
+       turns the sink on, and the replica is gone.
+     - own rows sink_rest_current (0.35 nA worst, extracted; 1.2 nA with the sink of R24) and
+       sink_speedup, which is missed (1.02 to 1.43 against 1.5, extracted; 0.78 to 1.01 with the
+       sink of R24) and stands in the pending list with its cause; undershoot_from_no_load:
+       199.0 mV worst (fast_hot, 50 pF, 1.8 V), extracted, 173.0 mV with the sink of R24. The
+       loop with the sink held at its peak is the own row phase_margin_sink_on (R25).
    * - R12
      - worst of 30 samples, 10 mA, trimmed at 1 mA: a load-tracking tail scales the fold and
        mirror offset with load, and the trimmed error exceeds 18 mV.
@@ -259,15 +266,23 @@ run of 2026-12-26 at commit b248b79, core extracted, unless marked otherwise.
        VOUT is already about 0.27 V up.
      - breaks fast_release_overshoot
      - the fast drive enabled on the output's level (FB about 25 mV above VREF), with the
-       replica kept for the hold only.
-     - not built yet: fast_release_overshoot at every corner, and the locked undershoot and
-       settling rows.
+       replica kept for the hold only. Built without the replica: a transconductor from FB and
+       VREF, with a 2:1 pair that turns at about 23 mV, drives the sink's gate, and its tail
+       grows with VOUT's rise. After the peak the gate keeps its charge and falls off at the
+       rest current, which is the hold (design notes, The sink for fast load edges).
+     - fast_release_overshoot at every corner, 1.8 and 3.3 V, from 10, 3 and 1 mA, 0 and
+       50 pF: 154.1 mV worst against 200 (fast_hot_1v8, 10 mA, 50 pF, 1.8 V); the locked undershoot and settling rows, all met.
    * - R25
      - tt, 1.8 V, 0 pF, 1 to 0.1 mA: a sink that goes to its full current on every trip pulls
        the output into an undershoot and rings with the loop.
      - breaks function on small releases, risks settling_fall and the loop
-     - the sink's current bounded by the surplus, and the steal's slope kept near 2.
-     - not built yet: fast_release_undershoot, fast_release_settling and phase_margin_sink_on.
+     - the sink's current bounded by the surplus, and the steal's slope kept near 2. Built
+       with the gate driven as a current whose boost dies at the peak, so the sink carries
+       about the surplus there; there is no steal. A comparator that switched the gate
+       chattered, and a copy of the sink's current in the tail rang at 50 pF (design notes).
+     - fast_release_undershoot 0.06 mV and fast_release_settling 2.40 us worst, against 100
+       and 3; phase_margin_sink_on 56.2 deg worst, against 45, with the gate held at 1.35 V,
+       above its highest peak of 1.32 V in the fast_release runs.
    * - R26
      - fast_hot, 3.3 V, VIN from 0 in 1 us: once power-down blanks the sink until the ready
        flag, nothing holds the ramp's overshoot.
@@ -280,5 +295,9 @@ run of 2026-12-26 at commit b248b79, core extracted, unless marked otherwise.
      - breaks the CI aim
      - records of about 20 us, a coarse maximum step checked once against a 1 ns run, and the
        new benches held to 5 minutes of CI on 8 cores.
-     - not built yet: the CI time that the README records. The CI time was first cut so that
-       this work fits (design notes, Bench times).
+     - the fast_release records are 22 us long with the edge at 15 us; steps of up to 10 ns
+       agree with a 1 ns run within 0.4 mV and 0.002 us (design notes, Fast release bench);
+       one extracted run took 33 s before the rows landed. The 60 fast_release and 20
+       loop_sink_on runs take about 4.7 minutes on 8 cores. The CI run at 8685a89 took 24
+       minutes and the one at 709c3fe 32 minutes, both with other simulations sharing the
+       machine, so neither is a clean figure against the 30 minutes.

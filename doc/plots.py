@@ -155,7 +155,7 @@ def read_load_step(runs):
 
 def read_fast_release(runs):
     folder = run_folder(runs, "fast_release")
-    run = case(folder, "fast_release_wave", "tt", cload="0.0", iload="10m", vdd="1.8")
+    run = case(folder, "fast_release_wave", "fast_hot_1v8", cload="50p", iload="10m", vdd="1.8")
     time, vout, vout_bare, load, sink = read_columns(run / "waves.txt", 5)
     figures = read_figures(run / "run.log", ["overshoot_mv", "overshoot_no_sink_mv", "peak_v", "peak_no_sink_v"])
     return {"folder": folder, "run": run, "time": time, "vout": vout, "vout_bare": vout_bare,
@@ -275,7 +275,7 @@ def draw_load_step(data, out):
 
 
 def draw_fast_release(data, out):
-    fig, axes = figure("fast_release_wave bench, tt, VIN 1.8 V, 0 pF: 10 to 0.1 mA in 100 ns", data["folder"],
+    fig, axes = figure("fast_release_wave bench, fast_hot_1v8, VIN 1.8 V, 50 pF: 10 to 0.1 mA in 100 ns", data["folder"],
                        nrows=2, sharex=True, gridspec_kw={"height_ratios": [3, 1]})
     time = data["time"] * 1e6
     inside = (time >= 14.8) & (time <= 18)

@@ -83,10 +83,9 @@ ramp). `make crossings` does not run it, since it is kept because it fails.
 The same comparison was made on 2026-12-26 for the two benches of the fast-edge work at tt on
 the extracted core, from a copy of the project at commit bfdd3ef with the option removed:
 `signoff sim signoff/murlo.toml fast_release loop_sink_on --corner tt`, against scratch runs
-with the option of the same circuit, made just before that commit. All twelve fast_release
-cases ran without it; the two loop_sink_on cases at 10 mA gave no figure, since they were still
-in gmin stepping for an operating point with the sink held on when the run stopped, which is the
-failure the option is there for.
+with the option of the same circuit, made just before that commit. Every case ran without it,
+though each operating point of loop_sink_on went through gmin stepping, and the 10 mA cases
+took several times as long.
 
 | Figure at tt (extracted core) | With rshunt | Without |
 |---|---|---|
@@ -94,4 +93,4 @@ failure the option is there for.
 | fast_release_undershoot, 12 cases | 0.015 to 0.044 mV | 0.017 to 0.046 mV |
 | fast_release_settling, 12 cases | 0.509 to 1.914 us | 0.504 to 1.895 us, each within 0.02 us |
 | phase_margin_sink_on, 0.1 mA, 0 and 50 pF | 92.35, 60.95 deg | 92.37, 60.89 deg |
-| phase_margin_sink_on, 10 mA, 0 and 50 pF | 95.25, 69.06 deg | no operating point |
+| phase_margin_sink_on, 10 mA, 0 and 50 pF | 95.25, 69.06 deg | 95.30, 68.99 deg |

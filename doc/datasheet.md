@@ -44,45 +44,50 @@ supply and capacitance that the row names, unless it names fewer corners.
 
 Each row of the specification, and each of our own rows, with its worst figure over the five
 corners and over the row's cases of load, supply, capacitance and mismatch, and where it falls.
-The extracted column comes from the CI run of 2026-12-26 at commit b248b79 (`.ci/run` on a clean clone with an empty HOME, 21.0 minutes on 8 cores with nothing else running), and for the last four rows from its run of
+The extracted column comes from the CI run of 2026-12-26 at commit 709c3fe (`.ci/run` on a
+clean clone with an empty HOME), and for the last four rows from its run of
 `signoff/murlo_core.toml` on the core alone. The schematic column comes from `make schematic` at
-commit b248b79 on 2026-12-26, whose model bench also ran on the schematic. The table is written
+commit 709c3fe on 2026-12-26, whose model bench also ran on the schematic. The table is written
 by `doc/results_table.py` from those runs' `values.csv` files.
 
 | Row | Limit | Extracted core, worst | Schematic, worst | Status |
 |---|---|---|---|---|
-| regulation_tt | at most 72 mV | 3.155, tt | 3.09, tt | met |
-| regulation | at most 72 mV | 5.199, fast_hot | 5.146, fast_hot | met |
-| vout_trimmed | at most 18 mV | 7.2, fast_hot sample 25 | 8.77, fast_hot sample 23 | met |
-| vout_untrimmed | reported | 10.7, fast_hot sample 21 | 8.85, fast_hot sample 22 | reported |
-| dropout | at most 300 mV | 136.3, slow_cold | 152.7, slow_cold | met |
-| quiescent_current | at most 60 uA | 54.58, tt vdd=3.3 | 54.93, tt vdd=3.3 | met |
-| phase_margin | at least 45 deg | 51.98, slow_cold cload=50p iload=10m vdd=3.3 | 52.4, slow_cold cload=50p iload=10m vdd=3.3 | met |
-| psrr_1k | at least 46 dB | 71.49, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | 71.99, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | met |
-| psrr_100k | at least 20 dB | 30.92, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | 32.41, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | met |
-| undershoot | at most 200 mV | 105.3, fast_hot_1v8 cload=50p vdd=1.8 | 100.1, fast_hot_1v8 cload=50p vdd=1.8 | met |
-| overshoot | at most 200 mV | 172.4, fast_hot cload=0 vdd=1.8 | 172.8, fast_hot cload=0 vdd=1.8 | met |
-| settling_rise | at most 3 us | 1.541, fast_hot_1v8 cload=0 vdd=1.8 | 1.505, fast_hot_1v8 cload=0 vdd=1.8 | met |
-| settling_fall | at most 3 us | 1.943, fast_hot_1v8 cload=0 vdd=3.3 | 1.978, fast_hot_1v8 cload=0 vdd=3.3 | met |
-| startup | at most 20 us | 16.91, slow_cold cload=50p iload=100u vdd=1.8 | 16.14, slow_cold cload=50p iload=100u vdd=1.8 | met |
+| regulation_tt | at most 72 mV | 3.142, tt | 3.077, tt | met |
+| regulation | at most 72 mV | 5.187, fast_hot | 5.135, fast_hot | met |
+| vout_trimmed | at most 18 mV | 7.19, fast_hot sample 25 | 8.76, fast_hot sample 23 | met |
+| vout_untrimmed | reported | 10.69, fast_hot sample 21 | 8.83, fast_hot sample 22 | reported |
+| dropout | at most 300 mV | 136.2, slow_cold | 152.2, slow_cold | met |
+| quiescent_current | at most 60 uA | 55.05, tt vdd=3.3 | 55.41, tt vdd=3.3 | met |
+| phase_margin | at least 45 deg | 52.09, slow_cold cload=50p iload=10m vdd=3.3 | 52.3, slow_cold cload=50p iload=10m vdd=3.3 | met |
+| psrr_1k | at least 46 dB | 71.67, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | 72.42, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | met |
+| psrr_100k | at least 20 dB | 31.2, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | 32.76, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | met |
+| undershoot | at most 200 mV | 105.6, fast_hot_1v8 cload=50p vdd=1.8 | 100.2, fast_hot_1v8 cload=50p vdd=1.8 | met |
+| overshoot | at most 200 mV | 110.3, fast_hot cload=50p vdd=1.8 | 113.2, fast_hot cload=50p vdd=1.8 | met |
+| settling_rise | at most 3 us | 1.54, fast_hot_1v8 cload=0 vdd=1.8 | 1.502, fast_hot_1v8 cload=0 vdd=1.8 | met |
+| settling_fall | at most 3 us | 2.142, fast_hot_1v8 cload=50p vdd=1.8 | 2.052, fast_hot_1v8 cload=50p vdd=1.8 | met |
+| startup | at most 20 us | 15.65, slow_cold cload=0 iload=10m vdd=1.8 | 14.89, slow_cold cload=0 iload=10m vdd=1.8 | met |
 | bias_startup | at most 20 us | 0, tt vdd=1.8 | 0, tt vdd=1.8 | met |
-| model_psrr_agreement | at most 3 dB | 0.42, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | 0.849, slow_cold cload=0 iload=10m vdd=1.8 | met |
-| output_noise | at most 80 uVrms | 61.92, fast_hot_1v8 iload=10m vdd=1.8 | 60.87, fast_hot_1v8 iload=10m vdd=1.8 | met, stretch |
-| no_load | at most 72 mV | 11.49, fast_hot vdd=3.3 | 11.56, fast_hot vdd=3.3 | met |
-| phase_margin_no_load | at least 45 deg | 54.92, slow_cold_bcs cload=50p iload=0 vdd=1.8 | 53.78, slow_cold_bcs cload=50p iload=0 vdd=1.8 | met |
-| phase_margin_fast_cold | at least 45 deg | 55.88, fast_hot cload=50p iload=0 temp=-40 vdd=1.8 | 54.88, fast_hot cload=50p iload=0 temp=-40 vdd=1.8 | met |
-| quiescent_fast_cold | at most 60 uA | 54.76, fast_hot temp=-40 | 55.18, fast_hot temp=-40 | met |
-| overshoot_no_load | at most 200 mV | 194.9, slow_cold_bcs cload=0 vdd=1.8 | 186, slow_cold_bcs cload=0 vdd=1.8 | met |
-| overshoot_no_load_hot | at most 200 mV | 248.1, slow_cold_bcs cload=0 temp=85 vdd=1.8 | 240.7, slow_cold_bcs cload=0 temp=85 vdd=1.8 | missed |
-| settling_no_load | at most 3 us | 2.039, slow_cold cload=0 vdd=3.3 | 2.215, fast_hot_1v8 cload=0 vdd=3.3 | met |
-| undershoot_from_no_load | at most 200 mV | 172.6, fast_hot_1v8 cload=50p vdd=1.8 | 167, fast_hot_1v8 cload=50p vdd=1.8 | met |
-| settling_from_no_load | at most 3 us | 1.571, fast_hot_1v8 cload=50p vdd=1.8 | 1.529, fast_hot_1v8 cload=50p vdd=1.8 | met |
-| sink_rest_current | at most 0.5 uA | 0.0003431, fast_hot_1v8 cload=50p vdd=3.3 | 0.0003159, fast_hot_1v8 cload=0 vdd=1.8 | met |
-| sink_speedup | at least 1.5 | 0.9524, slow_cold cload=50p vdd=3.3 | 0.9545, slow_cold cload=50p vdd=3.3 | missed |
+| model_psrr_agreement | at most 3 dB | 0.46, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | 0.92, slow_cold cload=0 iload=10m vdd=1.8 | met |
+| output_noise | at most 80 uVrms | 61.93, fast_hot_1v8 iload=10m vdd=1.8 | 60.87, fast_hot_1v8 iload=10m vdd=1.8 | met, stretch |
+| no_load | at most 72 mV | 11.48, fast_hot vdd=3.3 | 11.55, fast_hot vdd=3.3 | met |
+| phase_margin_no_load | at least 45 deg | 54.86, slow_cold_bcs cload=50p iload=0 vdd=1.8 | 53.74, slow_cold_bcs cload=50p iload=0 vdd=1.8 | met |
+| phase_margin_fast_cold | at least 45 deg | 55.81, fast_hot cload=50p iload=0 temp=-40 vdd=1.8 | 54.83, fast_hot cload=50p iload=0 temp=-40 vdd=1.8 | met |
+| quiescent_fast_cold | at most 60 uA | 55.21, fast_hot temp=-40 | 55.64, fast_hot temp=-40 | met |
+| overshoot_no_load | at most 200 mV | 110.2, fast_hot cload=50p vdd=1.8 | 112.9, fast_hot cload=50p vdd=1.8 | met |
+| overshoot_no_load_hot | at most 200 mV | 122.4, slow_cold_bcs cload=0 temp=85 vdd=1.8 | 126.3, slow_cold_bcs cload=0 temp=85 vdd=1.8 | met |
+| settling_no_load | at most 3 us | 2.537, fast_hot_1v8 cload=50p vdd=1.8 | 2.427, fast_hot_1v8 cload=50p vdd=1.8 | met |
+| undershoot_from_no_load | at most 200 mV | 173, fast_hot_1v8 cload=50p vdd=1.8 | 167.4, fast_hot_1v8 cload=50p vdd=1.8 | met |
+| settling_from_no_load | at most 3 us | 1.566, fast_hot_1v8 cload=50p vdd=1.8 | 1.528, fast_hot_1v8 cload=0 vdd=1.8 | met |
+| sink_rest_current | at most 0.5 uA | 0.001167, fast_hot cload=0 vdd=3.3 | 0.001172, fast_hot cload=0 vdd=3.3 | met |
+| sink_speedup | at least 1.5 | 0.7753, slow_cold cload=50p vdd=1.8 | 0.8008, slow_cold cload=50p vdd=1.8 | missed |
+| fast_release_overshoot | at most 200 mV | 154.1, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | 152.1, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | met |
+| fast_release_undershoot | at most 100 mV | 0.063, slow_cold_bcs cload=50p iload=10m vdd=3.3 | 0.01, slow_cold_bcs cload=50p iload=10m vdd=3.3 | met |
+| fast_release_settling | at most 3 us | 2.397, slow_cold cload=50p iload=10m vdd=1.8 | 2.262, slow_cold cload=50p iload=10m vdd=1.8 | met |
+| phase_margin_sink_on | at least 45 deg | 56.19, slow_cold cload=50p iload=100u | 56.61, slow_cold cload=50p iload=100u | met |
 | trim_skew | at most 20 ns | 8.69, fast_hot | 8.69, fast_hot | met |
 | bias_current | reported | 1.38, fast_hot | 1.38, fast_hot | reported |
-| model_crossover_agreement | at most 20 % | 5.5, slow_cold_bcs cload=50p iload=10m vdd=1.8 | 9.61, slow_cold_bcs cload=50p iload=10m vdd=1.8 | met |
-| model_psrr_1k_agreement | at most 3 dB | 0.201, slow_cold_bcs cload=0 iload=10m vdd=1.8 | 0.823, slow_cold cload=0 iload=10m vdd=1.8 | met |
+| model_crossover_agreement | at most 20 % | 4.92, slow_cold_bcs cload=50p iload=10m vdd=1.8 | 9.14, slow_cold_bcs cload=50p iload=10m vdd=1.8 | met |
+| model_psrr_1k_agreement | at most 3 dB | 0.214, slow_cold_bcs cload=0 iload=10m vdd=1.8 | 0.92, slow_cold cload=0 iload=10m vdd=1.8 | met |
 | mirror_pole | reported | 6.907, slow_cold | 6.907, slow_cold | reported |
 | noise_fold_share | reported | 78.26, fast_hot_1v8 iload=100u vdd=1.8 | 77.99, fast_hot_1v8 iload=100u vdd=1.8 | reported |
 | amp_rejection | at least 56 dB | 54.57, fast_hot | 54.57, fast_hot | missed |
@@ -97,16 +102,16 @@ amp_rejection come from block benches, which simulate their block's schematic in
 psrr_1k on the extracted core reads high, since the simulator's shunt on every node draws a
 few nA from FB through the extracted pair's 60 fingers: 3.5 dB at tt with the landed amplifier,
 not measured again for the resized one (Runs outside CI, The shunt conductance). The planted faults were all caught in the same CI run: the swapped tree by
-regulation_tt (81.9 mV), both halves of Cc on the mirror side by model_crossover_agreement (22.3
-to 29.2%), and the missing substrate ties by the kit's DRC (LU.b, 69 places).
+regulation_tt (82.0 mV), both halves of Cc on the mirror side by model_crossover_agreement (22.3
+to 29.1%), and the missing substrate ties by the kit's DRC (LU.b).
 
 ## Curves
 
 The curves come from `make datasheet`, which runs the benches named under each plot through
 `runs/datasheet.toml` on the extracted core, and then draws the plots with `doc/plots.py`. The
 plots in `doc/plots/` and the list of the runs and figures behind them (`doc/plots/runs.txt`)
-are generated files; the runs were made on 2026-12-25, last at commit a1c856f, where the PSRR
-and start-up plots changed and the others came out the same.
+are generated files; the runs were made again on 2026-12-26 at commit 709c3fe, with the sink
+reworked for fast load edges, which added the fast release plot and changed the load transient.
 
 ### Supply rejection
 
@@ -122,11 +127,38 @@ within 0.7 dB of the transistors at all three loads, and the loop crosses over n
 ![Load steps with and without the sink](plots/load_step.png)
 
 The load_step_wave deck at tt, 1.8 V, 50 pF: the 0.1 to 10 mA step drops VOUT by 91 mV with
-and without the sink, since the sink acts only while VOUT rises. On the 10 to 0.1 mA release
-VOUT rises by 133 mV with the sink and by 154 mV without it. The notch near 101 us falls where
-the sink trips at the peak and its current, sized for the whole surplus, briefly pulls VOUT
-about 50 mV under its final value; the sink's rework for fast load edges bounds that current by
-the surplus.
+and without the sink, since the sink acts only while FB is above VREF. On the 10 to 0.1 mA
+release VOUT rises by 96 mV with the sink and by 154 mV without it. The sink turns on about
+50 mV up and stops the rise; VOUT then comes down as the amplifier shuts the pass, with no dip
+under its final value, since the sink's gate is driven as a current and falls off as VOUT does.
+
+### Fast load release
+
+![A 100 ns release with and without the sink](plots/fast_release.png)
+
+The fast_release_wave deck at fast_hot_1v8, 1.8 V, 50 pF, the corner where the fast_release
+rows read their highest overshoot: the load falls from 10 to 0.1 mA in 100 ns. Without the sink
+VOUT rises 560 mV, to 1.76 V, where the pass runs out of drain voltage; the loads are thin-oxide
+1.2 V circuits. With it VOUT rises 154 mV. VOUT passes 50 mV above its final value 12 ns after
+the edge starts; the sink passes 1 mA at 63 ns and 3 mA at 94 ns, peaks at 3.8 mA at 115 ns,
+carries the surplus while the amplifier shuts the pass, and is under 0.1 mA 1.6 us after the
+edge. VOUT stays within 1% of its final value from 2.1 us on. The fast_release rows hold the same release from 10, 3 and 1 mA at every corner, 1.8 and 3.3 V,
+0 and 50 pF. Their worst figures at each corner, and the loop's margin with the sink's gate
+held at 1.35 V (above its highest peak of 1.32 V), from the CI run of 2026-12-26 at commit
+709c3fe on the extracted core:
+
+| Corner | Overshoot, mV | Undershoot, mV | Settling, us | Margin with the sink on, deg |
+|---|---|---|---|---|
+| tt | 144.5 | 0.04 | 1.91 | 60.9 |
+| slow_cold | 130.0 | 0.03 | 2.40 | 56.2 |
+| fast_hot | 153.2 | 0.06 | 1.58 | 62.1 |
+| slow_cold_bcs | 132.0 | 0.06 | 1.77 | 62.2 |
+| fast_hot_1v8 | 154.1 | 0.03 | 2.13 | 60.5 |
+
+The limits are 200 mV, 100 mV, 3 us and 45 deg. The sink peaks at 4.2 mA at most (slow_cold,
+10 mA, 50 pF). The matching rise from 0.1 mA back to the first level in 100 ns is printed by the
+same runs and not held: it drops VOUT by 67 to 356 mV, the most at fast_hot, 10 mA, 50 pF and
+1.8 V, where VOUT dips to about 0.85 V, since the loop is about ten times slower than the edge.
 
 ### Trim
 
@@ -225,11 +257,10 @@ compares cells with a Verilog model, prints N/A.
   bias_current, mirror_pole and amp_rejection have schematic figures only.
 - Rows in `signoff/pending`, which CI prints: amp_rejection (54.6 dB at fast_hot against 56,
   met at the other four corners), whose equation does not describe how GATE follows VIN, while
-  psrr_1k reads 71.5 dB or more; sink_speedup (0.95 worst against 1.5), where the pass supplies
-  most of the sink's extra current once VOUT falls; and overshoot_no_load_hot (248.1 mV against
-  200), the release to 0 mA at 0 pF at ss and 85 C, where the sink trips too late. The last two
-  are left for the sink's rework for fast load edges (design notes, The release to no load at
-  slow_cold_bcs).
+  psrr_1k reads 71.7 dB or more; and sink_speedup (0.78 worst against 1.5): the sink holds the
+  release's peak near 50 mV over its final value, and VOUT then comes down only as fast as the
+  amplifier shuts the pass at no load, where the regulator without the sink, 150 to 200 mV up,
+  drives the amplifier harder (design notes, The sink for fast load edges).
 - A ramped run can still stop on a NaN of the kit's MOS model, which has no limiting of its
   terminal voltages, since ngspice then retries from the failed iterate. The benches hold their
   time step short through the ramp, and every run of the CI and schematic runs named above gave
@@ -240,5 +271,4 @@ compares cells with a Verilog model, prints N/A.
 - Runs outside CI (the crossings of the corners, a slow ramp through dropout, a live trim
   change, the loop on mismatch samples, and the untrimmed output on 200 samples a corner) are
   recorded in Runs outside CI and in the design notes.
-- The power-down mode, a current limit, the sink for 100 ns load edges and the drawn pass,
-  sink and macro are not built.
+- The power-down mode, a current limit and the drawn pass, sink and macro are not built.
