@@ -18,7 +18,7 @@ venv: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest klayout
+	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest klayout psutil
 	touch $@
 
 # the core's GDS, drawn when it is missing or older than its script

@@ -276,7 +276,7 @@ untrimmed output on 200 mismatch samples a corner against the trim range.
 |---|---|
 | ngspice 45 with the kit's OSDI models | every bench |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models |
-| Python 3 with numpy, scipy, matplotlib, pytest and klayout (installed into `.venv` by make) | the model, trim selection, noise integration, command benches, tests, the core's layout script and rule script, the datasheet's plots |
+| Python 3 with numpy, scipy, matplotlib, pytest, klayout and psutil (installed into `.venv` by make) | the model, trim selection, noise integration, command benches, tests, the core's layout script and rule script (psutil for the kit's PCell library), the datasheet's plots |
 | `signoff`, with Magic, netgen and KLayout's DRC deck behind it | the project's sign-off: DRC, LVS and extraction of the core, then every bench at the corners with each figure held to its limit |
 
 The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF

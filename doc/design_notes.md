@@ -926,3 +926,27 @@ time, 73 s on 8 cores, 2026-12-26), about 4.3 minutes for the 60 runs on 8 cores
 against a run at 1 ns steps at tt, slow_cold and fast_hot_1v8, 1.8 V, 10 and 1 mA, 0 and 50 pF,
 on the extracted core: the overshoot moved by 0.4 mV at most, the settling by 0.002 us and the
 undershoot not at all. A run at 1 ns steps takes about 2.8 minutes.
+
+## The shunt on the psrr and model benches
+
+The sign-off puts 1e10 ohm from every node to ground (`rshunt`), which the operating points of
+some mismatch samples need. On the extracted core each finger of the input pair is a device of
+its own with an internal gate node, so the shunt draws a few nA from FB through the tree and
+moves psrr_1k. On the psrr deck at tt, 1.8 V, 10 mA, 0 pF, extracted core (scratch copies of
+the deck that set `.options rshunt` after the sign-off's line, 2026-12-26, at commit 709c3fe):
+
+| rshunt, ohm | psrr_1k, dB | psrr_100k, dB |
+|---|---|---|
+| 1e10, the sign-off's | 72.48 | 33.48 |
+| 1e12 | 74.39 | 33.69 |
+| 1e14 | 74.36 | 33.69 |
+| 1e16 | 74.36 | 33.69 |
+
+`.options rshunt=0` left the sign-off's value in place. At this amplifier the shunt lowers
+psrr_1k by 1.9 dB, where with the landed amplifier it raised it by 3.5 dB (Runs outside CI, The
+shunt conductance). From 1e12 up the figure moves by 0.03 dB. With 1e14 the model bench's
+regulator deck spent more than 15 minutes on its operating point at slow_cold and
+slow_cold_bcs (a sign-off run of the power-down work in progress, 2026-12-26, stopped by hand),
+and with 1e12 the same four runs took under a minute, so the psrr deck and the model bench's
+decks take 1e12 ohm. The other benches keep the sign-off's 1e10; that it moves none of their
+figures by more than 0.1 dB or 1% is not shown yet.
