@@ -300,4 +300,5 @@ extracted, unless marked otherwise.
        one extracted run took 33 s before the rows landed. The 60 fast_release and 20
        loop_sink_on runs take about 4.7 minutes on 8 cores. The CI run at 8685a89 took 24
        minutes and the one at 709c3fe 32 minutes, both with other simulations sharing the
-       machine, so neither is a clean figure against the 30 minutes.
+       machine; the one at 47eca7f, with the same benches and nothing else running, took 25.4
+       minutes.

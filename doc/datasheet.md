@@ -44,10 +44,11 @@ supply and capacitance that the row names, unless it names fewer corners.
 
 Each row of the specification, and each of our own rows, with its worst figure over the five
 corners and over the row's cases of load, supply, capacitance and mismatch, and where it falls.
-The extracted column comes from the CI run of 2026-12-26 at commit 709c3fe (`.ci/run` on a
+The extracted column comes from the CI run of 2026-12-26 at commit 47eca7f (`.ci/run` on a
 clean clone with an empty HOME), and for the last four rows from its run of
 `signoff/murlo_core.toml` on the core alone. The schematic column comes from `make schematic` at
-commit 709c3fe on 2026-12-26, whose model bench also ran on the schematic. The table is written
+commit 709c3fe on 2026-12-26, whose model bench also ran on the schematic; the circuit is the
+same, and only the psrr and model benches' shunt changed since (below). The table is written
 by `doc/results_table.py` from those runs' `values.csv` files.
 
 | Row | Limit | Extracted core, worst | Schematic, worst | Status |
@@ -59,15 +60,15 @@ by `doc/results_table.py` from those runs' `values.csv` files.
 | dropout | at most 300 mV | 136.2, slow_cold | 152.2, slow_cold | met |
 | quiescent_current | at most 60 uA | 55.05, tt vdd=3.3 | 55.41, tt vdd=3.3 | met |
 | phase_margin | at least 45 deg | 52.09, slow_cold cload=50p iload=10m vdd=3.3 | 52.3, slow_cold cload=50p iload=10m vdd=3.3 | met |
-| psrr_1k | at least 46 dB | 71.67, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | 72.42, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | met |
-| psrr_100k | at least 20 dB | 31.2, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | 32.76, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | met |
+| psrr_1k | at least 46 dB | 72.02, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | 72.42, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | met |
+| psrr_100k | at least 20 dB | 31.36, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | 32.76, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | met |
 | undershoot | at most 200 mV | 105.6, fast_hot_1v8 cload=50p vdd=1.8 | 100.2, fast_hot_1v8 cload=50p vdd=1.8 | met |
 | overshoot | at most 200 mV | 110.3, fast_hot cload=50p vdd=1.8 | 113.2, fast_hot cload=50p vdd=1.8 | met |
 | settling_rise | at most 3 us | 1.54, fast_hot_1v8 cload=0 vdd=1.8 | 1.502, fast_hot_1v8 cload=0 vdd=1.8 | met |
 | settling_fall | at most 3 us | 2.142, fast_hot_1v8 cload=50p vdd=1.8 | 2.052, fast_hot_1v8 cload=50p vdd=1.8 | met |
 | startup | at most 20 us | 15.65, slow_cold cload=0 iload=10m vdd=1.8 | 14.89, slow_cold cload=0 iload=10m vdd=1.8 | met |
 | bias_startup | at most 20 us | 0, tt vdd=1.8 | 0, tt vdd=1.8 | met |
-| model_psrr_agreement | at most 3 dB | 0.46, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | 0.92, slow_cold cload=0 iload=10m vdd=1.8 | met |
+| model_psrr_agreement | at most 3 dB | 0.599, slow_cold cload=0 iload=10m vdd=1.8 | 0.92, slow_cold cload=0 iload=10m vdd=1.8 | met |
 | output_noise | at most 80 uVrms | 61.93, fast_hot_1v8 iload=10m vdd=1.8 | 60.87, fast_hot_1v8 iload=10m vdd=1.8 | met, stretch |
 | no_load | at most 72 mV | 11.48, fast_hot vdd=3.3 | 11.55, fast_hot vdd=3.3 | met |
 | phase_margin_no_load | at least 45 deg | 54.86, slow_cold_bcs cload=50p iload=0 vdd=1.8 | 53.74, slow_cold_bcs cload=50p iload=0 vdd=1.8 | met |
@@ -86,8 +87,8 @@ by `doc/results_table.py` from those runs' `values.csv` files.
 | phase_margin_sink_on | at least 45 deg | 56.19, slow_cold cload=50p iload=100u | 56.61, slow_cold cload=50p iload=100u | met |
 | trim_skew | at most 20 ns | 8.69, fast_hot | 8.69, fast_hot | met |
 | bias_current | reported | 1.38, fast_hot | 1.38, fast_hot | reported |
-| model_crossover_agreement | at most 20 % | 4.92, slow_cold_bcs cload=50p iload=10m vdd=1.8 | 9.14, slow_cold_bcs cload=50p iload=10m vdd=1.8 | met |
-| model_psrr_1k_agreement | at most 3 dB | 0.214, slow_cold_bcs cload=0 iload=10m vdd=1.8 | 0.92, slow_cold cload=0 iload=10m vdd=1.8 | met |
+| model_crossover_agreement | at most 20 % | 6.9, slow_cold_bcs cload=50p iload=10m vdd=1.8 | 9.14, slow_cold_bcs cload=50p iload=10m vdd=1.8 | met |
+| model_psrr_1k_agreement | at most 3 dB | 0.329, slow_cold_bcs cload=0 iload=10m vdd=1.8 | 0.92, slow_cold cload=0 iload=10m vdd=1.8 | met |
 | mirror_pole | reported | 6.907, slow_cold | 6.907, slow_cold | reported |
 | noise_fold_share | reported | 78.26, fast_hot_1v8 iload=100u vdd=1.8 | 77.99, fast_hot_1v8 iload=100u vdd=1.8 | reported |
 | amp_rejection | at least 56 dB | 54.57, fast_hot | 54.57, fast_hot | missed |
@@ -99,11 +100,12 @@ by `doc/results_table.py` from those runs' `values.csv` files.
 "not run" means that the row has no schematic run: the last four rows judge the drawn core
 only. Every schematic and extracted run gave its figure. trim_skew, bias_current, mirror_pole and
 amp_rejection come from block benches, which simulate their block's schematic in both runs.
-psrr_1k on the extracted core reads high, since the simulator's shunt on every node draws a
-few nA from FB through the extracted pair's 60 fingers: 3.5 dB at tt with the landed amplifier,
-not measured again for the resized one (Runs outside CI, The shunt conductance). The planted faults were all caught in the same CI run: the swapped tree by
-regulation_tt (82.0 mV), both halves of Cc on the mirror side by model_crossover_agreement (22.3
-to 29.1%), and the missing substrate ties by the kit's DRC (LU.b).
+The psrr and model benches take 1e12 ohm of shunt in place of the simulator's 1e10 on every
+node, which drew a few nA from FB through the extracted pair's 60 fingers and lowered psrr_1k at
+tt by 1.9 dB (design notes, The shunt on the psrr and model benches); at the worst corner the
+change reads 0.35 dB. The planted faults were all caught in the same CI run: the swapped tree
+by regulation_tt, both halves of Cc on the mirror side by model_crossover_agreement, and the
+missing substrate ties by the kit's DRC (LU.b).
 
 ## Curves
 
@@ -121,6 +123,9 @@ The model bench at tt, 1.8 V, 50 pF and 0.1, 1 and 10 mA. At 1 kHz the transisto
 68.8 and 72.4 dB and the model 67.7, 68.8 and 72.4 dB. At 100 kHz the transistors give 34.7,
 34.5 and 33.2 dB and the model 34.1, 34.0 and 32.8 dB. From 10 Hz to 10 MHz the model lies
 within 0.7 dB of the transistors at all three loads, and the loop crosses over near 0.75 MHz.
+These curves were run at commit 709c3fe with the simulator's 1e10 ohm shunt, before the model
+bench took 1e12; at tt, 10 mA the psrr deck reads 1.9 dB more at 1 kHz with 1e12 (design notes,
+The shunt on the psrr and model benches).
 
 ### Load transient
 
@@ -257,7 +262,7 @@ compares cells with a Verilog model, prints N/A.
   bias_current, mirror_pole and amp_rejection have schematic figures only.
 - Rows in `signoff/pending`, which CI prints: amp_rejection (54.6 dB at fast_hot against 56,
   met at the other four corners), whose equation does not describe how GATE follows VIN, while
-  psrr_1k reads 71.7 dB or more; and sink_speedup (0.78 worst against 1.5): the sink holds the
+  psrr_1k reads 72.0 dB or more; and sink_speedup (0.78 worst against 1.5): the sink holds the
   release's peak near 50 mV over its final value, and VOUT then comes down only as fast as the
   amplifier shuts the pass at no load, where the regulator without the sink, 150 to 200 mV up,
   drives the amplifier harder (design notes, The sink for fast load edges).
@@ -266,8 +271,8 @@ compares cells with a Verilog model, prints N/A.
   time step short through the ramp, and every run of the CI and schematic runs named above gave
   its figure, but the fault stands in the pending list as a tool row (design notes, NaN on the
   supply ramp).
-- psrr_1k reads high on the extracted core because of the simulator's shunt conductance (see
-  the notes under the table).
+- The benches other than psrr and model keep the simulator's 1e10 ohm shunt on every node;
+  that it moves none of their figures by more than 0.1 dB or 1% is not shown yet.
 - Runs outside CI (the crossings of the corners, a slow ramp through dropout, a live trim
   change, the loop on mismatch samples, and the untrimmed output on 200 samples a corner) are
   recorded in Runs outside CI and in the design notes.
