@@ -948,5 +948,25 @@ shunt conductance). From 1e12 up the figure moves by 0.03 dB. With 1e14 the mode
 regulator deck spent more than 15 minutes on its operating point at slow_cold and
 slow_cold_bcs (a sign-off run of the power-down work in progress, 2026-12-26, stopped by hand),
 and with 1e12 the same four runs took under a minute, so the psrr deck and the model bench's
-decks take 1e12 ohm. The other benches keep the sign-off's 1e10; that it moves none of their
-figures by more than 0.1 dB or 1% is not shown yet.
+decks take 1e12 ohm. The other benches keep the sign-off's 1e10.
+
+It does move some of their figures. Every bench but trim, psrr and model at tt on the extracted
+core with the sign-off's shunt raised to 1e12 (a copy of the project at commit 9fafd0f,
+`signoff sim` at tt, 2026-12-26, 5.1 minutes on 8 cores, every run gave its figure), against
+the CI run at 47eca7f:
+
+| Figure at tt | Largest move | Of the figure |
+|---|---|---|
+| regulation, regulation_tt, no_load | 0.88 to 0.99 mV, lower with 1e12 | 28 to 31% |
+| output_noise | 0.72 uVrms | 1.4% |
+| fast_release_settling, settling_fall, settling_no_load | 0.01 to 0.02 us | 1.2 to 1.5% |
+| sink_speedup | 0.011 | 1.1% |
+| quiescent_current | 0.47 uA, lower with 1e12 | 0.85% |
+| overshoot, undershoot and the other transient rows | 0.3 to 0.8 mV | under 0.9% |
+| phase margins | 0.07 to 0.35 deg | under 0.7% |
+
+So 1e10 moves more than 1% on the regulation error, the noise and some settling times; the
+regulation error comes from the few nA that the shunt draws from FB through the extracted
+pair's fingers, and the quiescent current includes the shunt's own current from VIN. The next
+step is the highest shunt at which every bench and every mismatch sample converges, run over
+the whole of CI; this copy did not run the mismatch samples or the other corners.
