@@ -271,8 +271,10 @@ compares cells with a Verilog model, prints N/A.
   time step short through the ramp, and every run of the CI and schematic runs named above gave
   its figure, but the fault stands in the pending list as a tool row (design notes, NaN on the
   supply ramp).
-- The benches other than psrr and model keep the simulator's 1e10 ohm shunt on every node;
-  that it moves none of their figures by more than 0.1 dB or 1% is not shown yet.
+- The benches other than psrr and model keep the simulator's 1e10 ohm shunt on every node,
+  which at tt moves the regulation error by about 0.9 mV (the figures above read that much
+  high) and the noise and some settling times by 1 to 1.5% (design notes, The shunt on the
+  psrr and model benches).
 - Runs outside CI (the crossings of the corners, a slow ramp through dropout, a live trim
   change, the loop on mismatch samples, and the untrimmed output on 200 samples a corner) are
   recorded in Runs outside CI and in the design notes.
