@@ -20,7 +20,6 @@ from murlo.ngspice import leaf_includes, run  # noqa: E402
 # amplifier and pass at the load current, FB held for AC by a DC servo
 AMPLIFIER = """* model parameters: amplifier with the pass
 .include {header}
-.options rshunt=1e12
 .include {root}/circuits/murlo_bias.sp
 .include {root}/circuits/murlo_amp.sp
 .include {root}/circuits/murlo_pass.sp
@@ -95,7 +94,6 @@ FB_FREQUENCY = 1e6
 # pass, sink and divider alone, at the amplifier deck's voltages
 PARTS = """* model parameters: pass, sink and divider
 .include {header}
-.options rshunt=1e12
 .include {root}/circuits/murlo_bias.sp
 .include {root}/circuits/murlo_pass.sp
 .include {root}/circuits/murlo_sink.sp
@@ -151,7 +149,6 @@ echo "pass_current = $&pass_current"
 # at slow_cold_bcs.
 RZ = """* model parameters: Rz
 .include {header}
-.options rshunt=1e12
 
 vrz_x rz_x 0 dc {x_v} ac 0
 vrz_slow rz_slow 0 dc {x_v} ac 0
@@ -196,7 +193,6 @@ def admittance_runs():
 
 # the top level with the benches' pins and load, on the row's netlist
 TOP = """.include {header}
-.options rshunt=1e12
 {includes}
 .include {root}/benches/pins.sp
 .include {root}/benches/load.sp
@@ -206,10 +202,10 @@ TOP = """.include {header}
 
 # the regulator on the row's netlist, SENSE held for AC by a DC servo from VOUT
 # The extracted core has each finger as a device of its own, and rshunt puts its resistance on
-# each device's internal gate node. At the sign-off's 1e10 ohm the pair's 60 fingers drew about
-# 4 nA from FB through the tree, so FB followed VIN at DC; every deck here takes 1e12, as the
-# psrr deck does (design notes, The shunt on the psrr and model benches). The core's wiring
-# adds to GATE's and FB's capacitances, so those are taken here too.
+# each device's internal gate node. At 1e10 ohm the pair's 60 fingers drew about 4 nA from FB
+# through the tree, so FB followed VIN at DC; the sign-off now takes 1e12 (design notes, The
+# shunt on the psrr and model benches). The core's wiring adds to GATE's and FB's capacitances,
+# so those are taken here too.
 CORE = """* model parameters: the regulator with SENSE held
 """ + TOP + """
 vin vin 0 dc {{vdd}} ac 0

@@ -12,11 +12,6 @@ xload vout load_set load
 vload load_set 0 {iload}
 cload vout 0 {cload}
 
-* The sign-off's rshunt=1e10 moved psrr_1k on the extracted core by about 2 dB, and 1e12 to
-* 1e16 agree within 0.04 dB, so this deck takes 1e12 (design notes, The shunt on the psrr and
-* model benches).
-.options rshunt=1e12
-
 .control
 set num_threads=1
 op
