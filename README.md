@@ -147,55 +147,55 @@ line prints N/A.
 Both columns hold the worst figure over the five corners (tt; slow_cold, ss at -40 C; fast_hot,
 ff at 85 C and 3.3 V; slow_cold_bcs; fast_hot_1v8) and over the row's load, supply,
 capacitance and mismatch cases, with the corner where it falls. The extracted column comes from
-the CI run of 2026-12-26 at commit 47eca7f (`.ci/run` on a clean clone with an empty HOME),
+the CI run of 2026-12-26 at commit 235c515 (`.ci/run` on a clean clone with an empty HOME),
 which runs `signoff run signoff/murlo.toml` with the core extracted from its layout,
 pass and sink schematic. The schematic column comes from `make schematic` at commit 709c3fe on
-2026-12-26, the same circuit before the psrr and model benches took their own shunt, which runs every cell schematic (trim on 30 samples at its three corners); every run
+2026-12-26, the same circuit before the simulator's shunt changed from 1e10 to 1e12 ohm, which runs every cell schematic (trim on 30 samples at its three corners); every run
 of it gave its figure. The block benches (amp, bias, divider) always simulate their block's
 schematic. The [datasheet](doc/datasheet.md) holds the same table with the rows of the drawn
 core, the curves, and what is not covered.
 
 | Row | Limit | Schematic, worst | Extracted core, worst | Status |
 |---|---|---|---|---|
-| regulation_tt | at most 72 mV | 3.077, tt | 3.142, tt | met |
-| regulation | at most 72 mV | 5.135, fast_hot | 5.187, fast_hot | met |
-| vout_trimmed | at most 18 mV | 8.76, fast_hot sample 23 | 7.19, fast_hot sample 25 | met |
-| vout_untrimmed | reported | 8.83, fast_hot sample 22 | 10.69, fast_hot sample 21 | reported |
-| dropout | at most 300 mV | 152.2, slow_cold | 136.2, slow_cold | met |
-| quiescent_current | at most 60 uA | 55.41, tt vdd=3.3 | 55.05, tt vdd=3.3 | met |
-| phase_margin | at least 45 deg | 52.3, slow_cold cload=50p iload=10m vdd=3.3 | 52.09, slow_cold cload=50p iload=10m vdd=3.3 | met |
+| regulation_tt | at most 72 mV | 3.077, tt | 2.264, tt | met |
+| regulation | at most 72 mV | 5.135, fast_hot | 4.356, fast_hot | met |
+| vout_trimmed | at most 18 mV | 8.76, fast_hot sample 23 | 8.46, fast_hot sample 7 | met |
+| vout_untrimmed | reported | 8.83, fast_hot sample 22 | 9.82, fast_hot sample 21 | reported |
+| dropout | at most 300 mV | 152.2, slow_cold | 154.5, slow_cold | met |
+| quiescent_current | at most 60 uA | 55.41, tt vdd=3.3 | 54.58, tt vdd=3.3 | met |
+| phase_margin | at least 45 deg | 52.3, slow_cold cload=50p iload=10m vdd=3.3 | 52.02, slow_cold cload=50p iload=10m vdd=3.3 | met |
 | psrr_1k | at least 46 dB | 72.42, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | 72.02, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | met |
 | psrr_100k | at least 20 dB | 32.76, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | 31.36, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | met |
-| undershoot | at most 200 mV | 100.2, fast_hot_1v8 cload=50p vdd=1.8 | 105.6, fast_hot_1v8 cload=50p vdd=1.8 | met |
-| overshoot | at most 200 mV | 113.2, fast_hot cload=50p vdd=1.8 | 110.3, fast_hot cload=50p vdd=1.8 | met |
-| settling_rise | at most 3 us | 1.502, fast_hot_1v8 cload=0 vdd=1.8 | 1.54, fast_hot_1v8 cload=0 vdd=1.8 | met |
-| settling_fall | at most 3 us | 2.052, fast_hot_1v8 cload=50p vdd=1.8 | 2.142, fast_hot_1v8 cload=50p vdd=1.8 | met |
-| startup | at most 20 us | 14.89, slow_cold cload=0 iload=10m vdd=1.8 | 15.65, slow_cold cload=0 iload=10m vdd=1.8 | met |
+| undershoot | at most 200 mV | 100.2, fast_hot_1v8 cload=50p vdd=1.8 | 104.9, fast_hot_1v8 cload=50p vdd=1.8 | met |
+| overshoot | at most 200 mV | 113.2, fast_hot cload=50p vdd=1.8 | 110.9, fast_hot cload=50p vdd=1.8 | met |
+| settling_rise | at most 3 us | 1.502, fast_hot_1v8 cload=0 vdd=1.8 | 1.528, fast_hot_1v8 cload=0 vdd=1.8 | met |
+| settling_fall | at most 3 us | 2.052, fast_hot_1v8 cload=50p vdd=1.8 | 2.122, fast_hot_1v8 cload=50p vdd=1.8 | met |
+| startup | at most 20 us | 14.89, slow_cold cload=0 iload=10m vdd=1.8 | 15.64, slow_cold cload=0 iload=10m vdd=1.8 | met |
 | bias_startup | at most 20 us | 0, tt vdd=1.8 | 0, tt vdd=1.8 | met |
 | model_psrr_agreement | at most 3 dB | 0.92, slow_cold cload=0 iload=10m vdd=1.8 | 0.599, slow_cold cload=0 iload=10m vdd=1.8 | met |
-| output_noise | at most 80 uVrms | 60.87, fast_hot_1v8 iload=10m vdd=1.8 | 61.93, fast_hot_1v8 iload=10m vdd=1.8 | met, stretch |
-| no_load | at most 72 mV | 11.55, fast_hot vdd=3.3 | 11.48, fast_hot vdd=3.3 | met |
-| phase_margin_no_load | at least 45 deg | 53.74, slow_cold_bcs cload=50p iload=0 vdd=1.8 | 54.86, slow_cold_bcs cload=50p iload=0 vdd=1.8 | met |
-| phase_margin_fast_cold | at least 45 deg | 54.83, fast_hot cload=50p iload=0 temp=-40 vdd=1.8 | 55.81, fast_hot cload=50p iload=0 temp=-40 vdd=1.8 | met |
-| quiescent_fast_cold | at most 60 uA | 55.64, fast_hot temp=-40 | 55.21, fast_hot temp=-40 | met |
-| overshoot_no_load | at most 200 mV | 112.9, fast_hot cload=50p vdd=1.8 | 110.2, fast_hot cload=50p vdd=1.8 | met |
-| overshoot_no_load_hot | at most 200 mV | 126.3, slow_cold_bcs cload=0 temp=85 vdd=1.8 | 122.4, slow_cold_bcs cload=0 temp=85 vdd=1.8 | met |
-| settling_no_load | at most 3 us | 2.427, fast_hot_1v8 cload=50p vdd=1.8 | 2.537, fast_hot_1v8 cload=50p vdd=1.8 | met |
-| undershoot_from_no_load | at most 200 mV | 167.4, fast_hot_1v8 cload=50p vdd=1.8 | 173, fast_hot_1v8 cload=50p vdd=1.8 | met |
-| settling_from_no_load | at most 3 us | 1.528, fast_hot_1v8 cload=0 vdd=1.8 | 1.566, fast_hot_1v8 cload=50p vdd=1.8 | met |
-| sink_rest_current | at most 0.5 uA | 0.001172, fast_hot cload=0 vdd=3.3 | 0.001167, fast_hot cload=0 vdd=3.3 | met |
-| sink_speedup | at least 1.5 | 0.8008, slow_cold cload=50p vdd=1.8 | 0.7753, slow_cold cload=50p vdd=1.8 | missed |
-| fast_release_overshoot | at most 200 mV | 152.1, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | 154.1, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | met |
-| fast_release_undershoot | at most 100 mV | 0.01, slow_cold_bcs cload=50p iload=10m vdd=3.3 | 0.063, slow_cold_bcs cload=50p iload=10m vdd=3.3 | met |
-| fast_release_settling | at most 3 us | 2.262, slow_cold cload=50p iload=10m vdd=1.8 | 2.397, slow_cold cload=50p iload=10m vdd=1.8 | met |
-| phase_margin_sink_on | at least 45 deg | 56.61, slow_cold cload=50p iload=100u | 56.19, slow_cold cload=50p iload=100u | met |
-| trim_skew | at most 20 ns | 8.69, fast_hot | 8.69, fast_hot | met |
-| bias_current | reported | 1.38, fast_hot | 1.38, fast_hot | reported |
+| output_noise | at most 80 uVrms | 60.87, fast_hot_1v8 iload=10m vdd=1.8 | 61.2, fast_hot_1v8 iload=10m vdd=1.8 | met, stretch |
+| no_load | at most 72 mV | 11.55, fast_hot vdd=3.3 | 10.46, fast_hot vdd=3.3 | met |
+| phase_margin_no_load | at least 45 deg | 53.74, slow_cold_bcs cload=50p iload=0 vdd=1.8 | 54.41, slow_cold_bcs cload=50p iload=0 vdd=1.8 | met |
+| phase_margin_fast_cold | at least 45 deg | 54.83, fast_hot cload=50p iload=0 temp=-40 vdd=1.8 | 55.4, fast_hot cload=50p iload=0 temp=-40 vdd=1.8 | met |
+| quiescent_fast_cold | at most 60 uA | 55.64, fast_hot temp=-40 | 54.73, fast_hot temp=-40 | met |
+| overshoot_no_load | at most 200 mV | 112.9, fast_hot cload=50p vdd=1.8 | 110.7, fast_hot cload=50p vdd=1.8 | met |
+| overshoot_no_load_hot | at most 200 mV | 126.3, slow_cold_bcs cload=0 temp=85 vdd=1.8 | 123.2, slow_cold_bcs cload=0 temp=85 vdd=1.8 | met |
+| settling_no_load | at most 3 us | 2.427, fast_hot_1v8 cload=50p vdd=1.8 | 2.515, fast_hot_1v8 cload=50p vdd=1.8 | met |
+| undershoot_from_no_load | at most 200 mV | 167.4, fast_hot_1v8 cload=50p vdd=1.8 | 173.1, fast_hot_1v8 cload=50p vdd=1.8 | met |
+| settling_from_no_load | at most 3 us | 1.528, fast_hot_1v8 cload=0 vdd=1.8 | 1.556, fast_hot_1v8 cload=50p vdd=1.8 | met |
+| sink_rest_current | at most 0.5 uA | 0.001172, fast_hot cload=0 vdd=3.3 | 0.00116, fast_hot cload=0 vdd=3.3 | met |
+| sink_speedup | at least 1.5 | 0.8008, slow_cold cload=50p vdd=1.8 | 0.7862, fast_hot_1v8 cload=50p vdd=1.8 | missed |
+| fast_release_overshoot | at most 200 mV | 152.1, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | 154, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | met |
+| fast_release_undershoot | at most 100 mV | 0.01, slow_cold_bcs cload=50p iload=10m vdd=3.3 | 0.065, slow_cold_bcs cload=50p iload=10m vdd=3.3 | met |
+| fast_release_settling | at most 3 us | 2.262, slow_cold cload=50p iload=10m vdd=1.8 | 2.361, slow_cold cload=50p iload=10m vdd=1.8 | met |
+| phase_margin_sink_on | at least 45 deg | 56.61, slow_cold cload=50p iload=100u | 56.13, slow_cold cload=50p iload=100u | met |
+| trim_skew | at most 20 ns | 8.69, fast_hot | 8.706, fast_hot | met |
+| bias_current | reported | 1.38, fast_hot | 1.378, fast_hot | reported |
 | model_crossover_agreement | at most 20 % | 9.14, slow_cold_bcs cload=50p iload=10m vdd=1.8 | 6.9, slow_cold_bcs cload=50p iload=10m vdd=1.8 | met |
 | model_psrr_1k_agreement | at most 3 dB | 0.92, slow_cold cload=0 iload=10m vdd=1.8 | 0.329, slow_cold_bcs cload=0 iload=10m vdd=1.8 | met |
-| mirror_pole | reported | 6.907, slow_cold | 6.907, slow_cold | reported |
-| noise_fold_share | reported | 77.99, fast_hot_1v8 iload=100u vdd=1.8 | 78.26, fast_hot_1v8 iload=100u vdd=1.8 | reported |
-| amp_rejection | at least 56 dB | 54.57, fast_hot | 54.57, fast_hot | missed |
+| mirror_pole | reported | 6.907, slow_cold | 6.906, slow_cold | reported |
+| noise_fold_share | reported | 77.99, fast_hot_1v8 iload=100u vdd=1.8 | 77.94, fast_hot_1v8 iload=100u vdd=1.8 | reported |
+| amp_rejection | at least 56 dB | 54.57, fast_hot | 54.63, fast_hot | missed |
 | core_supply_current | at least 10 uA, at most 80 uA | not run | 46.93, ff | met |
 | latchup_tie_distance | at most 20 um | not run | 15.4, tt | met |
 | wide_metal1_space | at least 0 um | not run | 2.48, tt | met |
@@ -211,10 +211,10 @@ extracted core (198.0 mV and 46.7 deg before the noise work), and the no-load ma
 overshoot_no_load_hot holds, 122.4 mV (248.1 mV before). sink_speedup reads 0.78 to 1.01
 against 1.5 and stays on the pending list: the sink holds the peak near 50 mV, and after it
 VOUT comes down only as fast as the amplifier shuts the pass at no load (design notes, The sink
-for fast load edges). The psrr and model benches take 1e12 ohm of
-shunt in place of the simulator's `rshunt` of 1e10 on every node, which drew a few nA from FB
-through the extracted pair's fingers and lowered psrr_1k at tt by 1.9 dB (design notes, The
-shunt on the psrr and model benches). Ramped runs could stop on a NaN of the kit's MOS model; the
+for fast load edges). The sign-off takes 1e12 ohm for the
+simulator's `rshunt` on every node; at 1e10 it drew a few nA from FB through the extracted
+pair's fingers, which lowered psrr_1k at tt by 1.9 dB and raised the regulation error by about
+0.9 mV (design notes, The shunt on the psrr and model benches). Ramped runs could stop on a NaN of the kit's MOS model; the
 benches hold their time step short through the ramp, and the fault stands in the pending list as
 a tool row (design notes, NaN on the supply ramp).
 
@@ -245,10 +245,11 @@ the sign-off of the drawn core (`signoff/murlo_core.toml`) and of the regulator
 make test
 ```
 
-`.ci/run` installs what it needs and then runs `make test`. At commit 47eca7f on 2026-12-26 it
-took 25.4 minutes on a clean clone with an empty HOME, on this project's 8-core machine with
-nothing else running (the regulator's sign-off spec 22.6 minutes of it, its planted faults 2.0
-minutes), against 21.0 minutes at commit b248b79 before the fast-edge benches. The CI runs of
+`.ci/run` installs what it needs and then runs `make test`. At commit 235c515 on 2026-12-26 it
+took 25.9 minutes on a clean clone with an empty HOME, on this project's 8-core machine with
+nothing else running (the regulator's sign-off spec 23.1 minutes of it, its planted faults 2.0
+minutes), against 25.4 minutes at commit 47eca7f and 21.0 minutes at commit b248b79 before the
+fast-edge benches. The CI runs of
 this machine have varied by about a third in time from run to run with the same figures
 (design notes, Bench times).
 

@@ -44,54 +44,54 @@ supply and capacitance that the row names, unless it names fewer corners.
 
 Each row of the specification, and each of our own rows, with its worst figure over the five
 corners and over the row's cases of load, supply, capacitance and mismatch, and where it falls.
-The extracted column comes from the CI run of 2026-12-26 at commit 47eca7f (`.ci/run` on a
+The extracted column comes from the CI run of 2026-12-26 at commit 235c515 (`.ci/run` on a
 clean clone with an empty HOME), and for the last four rows from its run of
 `signoff/murlo_core.toml` on the core alone. The schematic column comes from `make schematic` at
 commit 709c3fe on 2026-12-26, whose model bench also ran on the schematic; the circuit is the
-same, and only the psrr and model benches' shunt changed since (below). The table is written
+same, and only the simulator's shunt changed since (below). The table is written
 by `doc/results_table.py` from those runs' `values.csv` files.
 
 | Row | Limit | Extracted core, worst | Schematic, worst | Status |
 |---|---|---|---|---|
-| regulation_tt | at most 72 mV | 3.142, tt | 3.077, tt | met |
-| regulation | at most 72 mV | 5.187, fast_hot | 5.135, fast_hot | met |
-| vout_trimmed | at most 18 mV | 7.19, fast_hot sample 25 | 8.76, fast_hot sample 23 | met |
-| vout_untrimmed | reported | 10.69, fast_hot sample 21 | 8.83, fast_hot sample 22 | reported |
-| dropout | at most 300 mV | 136.2, slow_cold | 152.2, slow_cold | met |
-| quiescent_current | at most 60 uA | 55.05, tt vdd=3.3 | 55.41, tt vdd=3.3 | met |
-| phase_margin | at least 45 deg | 52.09, slow_cold cload=50p iload=10m vdd=3.3 | 52.3, slow_cold cload=50p iload=10m vdd=3.3 | met |
+| regulation_tt | at most 72 mV | 2.264, tt | 3.077, tt | met |
+| regulation | at most 72 mV | 4.356, fast_hot | 5.135, fast_hot | met |
+| vout_trimmed | at most 18 mV | 8.46, fast_hot sample 7 | 8.76, fast_hot sample 23 | met |
+| vout_untrimmed | reported | 9.82, fast_hot sample 21 | 8.83, fast_hot sample 22 | reported |
+| dropout | at most 300 mV | 154.5, slow_cold | 152.2, slow_cold | met |
+| quiescent_current | at most 60 uA | 54.58, tt vdd=3.3 | 55.41, tt vdd=3.3 | met |
+| phase_margin | at least 45 deg | 52.02, slow_cold cload=50p iload=10m vdd=3.3 | 52.3, slow_cold cload=50p iload=10m vdd=3.3 | met |
 | psrr_1k | at least 46 dB | 72.02, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | 72.42, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | met |
 | psrr_100k | at least 20 dB | 31.36, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | 32.76, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | met |
-| undershoot | at most 200 mV | 105.6, fast_hot_1v8 cload=50p vdd=1.8 | 100.2, fast_hot_1v8 cload=50p vdd=1.8 | met |
-| overshoot | at most 200 mV | 110.3, fast_hot cload=50p vdd=1.8 | 113.2, fast_hot cload=50p vdd=1.8 | met |
-| settling_rise | at most 3 us | 1.54, fast_hot_1v8 cload=0 vdd=1.8 | 1.502, fast_hot_1v8 cload=0 vdd=1.8 | met |
-| settling_fall | at most 3 us | 2.142, fast_hot_1v8 cload=50p vdd=1.8 | 2.052, fast_hot_1v8 cload=50p vdd=1.8 | met |
-| startup | at most 20 us | 15.65, slow_cold cload=0 iload=10m vdd=1.8 | 14.89, slow_cold cload=0 iload=10m vdd=1.8 | met |
+| undershoot | at most 200 mV | 104.9, fast_hot_1v8 cload=50p vdd=1.8 | 100.2, fast_hot_1v8 cload=50p vdd=1.8 | met |
+| overshoot | at most 200 mV | 110.9, fast_hot cload=50p vdd=1.8 | 113.2, fast_hot cload=50p vdd=1.8 | met |
+| settling_rise | at most 3 us | 1.528, fast_hot_1v8 cload=0 vdd=1.8 | 1.502, fast_hot_1v8 cload=0 vdd=1.8 | met |
+| settling_fall | at most 3 us | 2.122, fast_hot_1v8 cload=50p vdd=1.8 | 2.052, fast_hot_1v8 cload=50p vdd=1.8 | met |
+| startup | at most 20 us | 15.64, slow_cold cload=0 iload=10m vdd=1.8 | 14.89, slow_cold cload=0 iload=10m vdd=1.8 | met |
 | bias_startup | at most 20 us | 0, tt vdd=1.8 | 0, tt vdd=1.8 | met |
 | model_psrr_agreement | at most 3 dB | 0.599, slow_cold cload=0 iload=10m vdd=1.8 | 0.92, slow_cold cload=0 iload=10m vdd=1.8 | met |
-| output_noise | at most 80 uVrms | 61.93, fast_hot_1v8 iload=10m vdd=1.8 | 60.87, fast_hot_1v8 iload=10m vdd=1.8 | met, stretch |
-| no_load | at most 72 mV | 11.48, fast_hot vdd=3.3 | 11.55, fast_hot vdd=3.3 | met |
-| phase_margin_no_load | at least 45 deg | 54.86, slow_cold_bcs cload=50p iload=0 vdd=1.8 | 53.74, slow_cold_bcs cload=50p iload=0 vdd=1.8 | met |
-| phase_margin_fast_cold | at least 45 deg | 55.81, fast_hot cload=50p iload=0 temp=-40 vdd=1.8 | 54.83, fast_hot cload=50p iload=0 temp=-40 vdd=1.8 | met |
-| quiescent_fast_cold | at most 60 uA | 55.21, fast_hot temp=-40 | 55.64, fast_hot temp=-40 | met |
-| overshoot_no_load | at most 200 mV | 110.2, fast_hot cload=50p vdd=1.8 | 112.9, fast_hot cload=50p vdd=1.8 | met |
-| overshoot_no_load_hot | at most 200 mV | 122.4, slow_cold_bcs cload=0 temp=85 vdd=1.8 | 126.3, slow_cold_bcs cload=0 temp=85 vdd=1.8 | met |
-| settling_no_load | at most 3 us | 2.537, fast_hot_1v8 cload=50p vdd=1.8 | 2.427, fast_hot_1v8 cload=50p vdd=1.8 | met |
-| undershoot_from_no_load | at most 200 mV | 173, fast_hot_1v8 cload=50p vdd=1.8 | 167.4, fast_hot_1v8 cload=50p vdd=1.8 | met |
-| settling_from_no_load | at most 3 us | 1.566, fast_hot_1v8 cload=50p vdd=1.8 | 1.528, fast_hot_1v8 cload=0 vdd=1.8 | met |
-| sink_rest_current | at most 0.5 uA | 0.001167, fast_hot cload=0 vdd=3.3 | 0.001172, fast_hot cload=0 vdd=3.3 | met |
-| sink_speedup | at least 1.5 | 0.7753, slow_cold cload=50p vdd=1.8 | 0.8008, slow_cold cload=50p vdd=1.8 | missed |
-| fast_release_overshoot | at most 200 mV | 154.1, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | 152.1, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | met |
-| fast_release_undershoot | at most 100 mV | 0.063, slow_cold_bcs cload=50p iload=10m vdd=3.3 | 0.01, slow_cold_bcs cload=50p iload=10m vdd=3.3 | met |
-| fast_release_settling | at most 3 us | 2.397, slow_cold cload=50p iload=10m vdd=1.8 | 2.262, slow_cold cload=50p iload=10m vdd=1.8 | met |
-| phase_margin_sink_on | at least 45 deg | 56.19, slow_cold cload=50p iload=100u | 56.61, slow_cold cload=50p iload=100u | met |
-| trim_skew | at most 20 ns | 8.69, fast_hot | 8.69, fast_hot | met |
-| bias_current | reported | 1.38, fast_hot | 1.38, fast_hot | reported |
+| output_noise | at most 80 uVrms | 61.2, fast_hot_1v8 iload=10m vdd=1.8 | 60.87, fast_hot_1v8 iload=10m vdd=1.8 | met, stretch |
+| no_load | at most 72 mV | 10.46, fast_hot vdd=3.3 | 11.55, fast_hot vdd=3.3 | met |
+| phase_margin_no_load | at least 45 deg | 54.41, slow_cold_bcs cload=50p iload=0 vdd=1.8 | 53.74, slow_cold_bcs cload=50p iload=0 vdd=1.8 | met |
+| phase_margin_fast_cold | at least 45 deg | 55.4, fast_hot cload=50p iload=0 temp=-40 vdd=1.8 | 54.83, fast_hot cload=50p iload=0 temp=-40 vdd=1.8 | met |
+| quiescent_fast_cold | at most 60 uA | 54.73, fast_hot temp=-40 | 55.64, fast_hot temp=-40 | met |
+| overshoot_no_load | at most 200 mV | 110.7, fast_hot cload=50p vdd=1.8 | 112.9, fast_hot cload=50p vdd=1.8 | met |
+| overshoot_no_load_hot | at most 200 mV | 123.2, slow_cold_bcs cload=0 temp=85 vdd=1.8 | 126.3, slow_cold_bcs cload=0 temp=85 vdd=1.8 | met |
+| settling_no_load | at most 3 us | 2.515, fast_hot_1v8 cload=50p vdd=1.8 | 2.427, fast_hot_1v8 cload=50p vdd=1.8 | met |
+| undershoot_from_no_load | at most 200 mV | 173.1, fast_hot_1v8 cload=50p vdd=1.8 | 167.4, fast_hot_1v8 cload=50p vdd=1.8 | met |
+| settling_from_no_load | at most 3 us | 1.556, fast_hot_1v8 cload=50p vdd=1.8 | 1.528, fast_hot_1v8 cload=0 vdd=1.8 | met |
+| sink_rest_current | at most 0.5 uA | 0.00116, fast_hot cload=0 vdd=3.3 | 0.001172, fast_hot cload=0 vdd=3.3 | met |
+| sink_speedup | at least 1.5 | 0.7862, fast_hot_1v8 cload=50p vdd=1.8 | 0.8008, slow_cold cload=50p vdd=1.8 | missed |
+| fast_release_overshoot | at most 200 mV | 154, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | 152.1, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | met |
+| fast_release_undershoot | at most 100 mV | 0.065, slow_cold_bcs cload=50p iload=10m vdd=3.3 | 0.01, slow_cold_bcs cload=50p iload=10m vdd=3.3 | met |
+| fast_release_settling | at most 3 us | 2.361, slow_cold cload=50p iload=10m vdd=1.8 | 2.262, slow_cold cload=50p iload=10m vdd=1.8 | met |
+| phase_margin_sink_on | at least 45 deg | 56.13, slow_cold cload=50p iload=100u | 56.61, slow_cold cload=50p iload=100u | met |
+| trim_skew | at most 20 ns | 8.706, fast_hot | 8.69, fast_hot | met |
+| bias_current | reported | 1.378, fast_hot | 1.38, fast_hot | reported |
 | model_crossover_agreement | at most 20 % | 6.9, slow_cold_bcs cload=50p iload=10m vdd=1.8 | 9.14, slow_cold_bcs cload=50p iload=10m vdd=1.8 | met |
 | model_psrr_1k_agreement | at most 3 dB | 0.329, slow_cold_bcs cload=0 iload=10m vdd=1.8 | 0.92, slow_cold cload=0 iload=10m vdd=1.8 | met |
-| mirror_pole | reported | 6.907, slow_cold | 6.907, slow_cold | reported |
-| noise_fold_share | reported | 78.26, fast_hot_1v8 iload=100u vdd=1.8 | 77.99, fast_hot_1v8 iload=100u vdd=1.8 | reported |
-| amp_rejection | at least 56 dB | 54.57, fast_hot | 54.57, fast_hot | missed |
+| mirror_pole | reported | 6.906, slow_cold | 6.907, slow_cold | reported |
+| noise_fold_share | reported | 77.94, fast_hot_1v8 iload=100u vdd=1.8 | 77.99, fast_hot_1v8 iload=100u vdd=1.8 | reported |
+| amp_rejection | at least 56 dB | 54.63, fast_hot | 54.57, fast_hot | missed |
 | core_supply_current | at least 10 uA, at most 80 uA | 46.93, ff | not run | met |
 | latchup_tie_distance | at most 20 um | 15.4, tt | not run | met |
 | wide_metal1_space | at least 0 um | 2.48, tt | not run | met |
@@ -100,10 +100,10 @@ by `doc/results_table.py` from those runs' `values.csv` files.
 "not run" means that the row has no schematic run: the last four rows judge the drawn core
 only. Every schematic and extracted run gave its figure. trim_skew, bias_current, mirror_pole and
 amp_rejection come from block benches, which simulate their block's schematic in both runs.
-The psrr and model benches take 1e12 ohm of shunt in place of the simulator's 1e10 on every
-node, which drew a few nA from FB through the extracted pair's 60 fingers and lowered psrr_1k at
-tt by 1.9 dB (design notes, The shunt on the psrr and model benches); at the worst corner the
-change reads 0.35 dB. The planted faults were all caught in the same CI run: the swapped tree
+The sign-off takes 1e12 ohm for the simulator's shunt on every node; at 1e10 it drew a few nA
+from FB through the extracted pair's 60 fingers, which lowered psrr_1k at tt by 1.9 dB and
+raised the regulation error by about 0.9 mV (design notes, The shunt on the psrr and model
+benches). The planted faults were all caught in the same CI run: the swapped tree
 by regulation_tt, both halves of Cc on the mirror side by model_crossover_agreement, and the
 missing substrate ties by the kit's DRC (LU.b).
 
@@ -271,10 +271,6 @@ compares cells with a Verilog model, prints N/A.
   time step short through the ramp, and every run of the CI and schematic runs named above gave
   its figure, but the fault stands in the pending list as a tool row (design notes, NaN on the
   supply ramp).
-- The benches other than psrr and model keep the simulator's 1e10 ohm shunt on every node,
-  which at tt moves the regulation error by about 0.9 mV (the figures above read that much
-  high) and the noise and some settling times by 1 to 1.5% (design notes, The shunt on the
-  psrr and model benches).
 - Runs outside CI (the crossings of the corners, a slow ramp through dropout, a live trim
   change, the loop on mismatch samples, and the untrimmed output on 200 samples a corner) are
   recorded in Runs outside CI and in the design notes.

@@ -967,6 +967,8 @@ the CI run at 47eca7f:
 
 So 1e10 moves more than 1% on the regulation error, the noise and some settling times; the
 regulation error comes from the few nA that the shunt draws from FB through the extracted
-pair's fingers, and the quiescent current includes the shunt's own current from VIN. The next
-step is the highest shunt at which every bench and every mismatch sample converges, run over
-the whole of CI; this copy did not run the mismatch samples or the other corners.
+pair's fingers, and the quiescent current includes the shunt's own current from VIN. The
+sign-off now takes 1e12 on every bench, and the psrr and model decks no longer set their own.
+The CI run at commit 235c515 ran every bench, corner and mismatch sample at it, and every run
+gave its figure. We did not try a higher value over the whole of CI: 1e14 on the model bench's
+regulator deck already cost more than 15 minutes an operating point at two corners.
