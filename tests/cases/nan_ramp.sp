@@ -7,6 +7,8 @@
 * Run it with: signoff sim runs/crossings.toml nan_ramp --schematic --corner tt
 .include $ROOT/circuits/murlo_bias.sp
 .include $ROOT/circuits/murlo_divider.sp
+* the shunt that the sign-off took until 2026-12-26; at its 1e12 the deck runs through
+.options rshunt=1e10
 
 vsupply vin 0 dc {vdd} pwl(0 0 1m {vdd})
 xbias vin 0 nb pb murlo_bias

@@ -203,12 +203,12 @@ core, the curves, and what is not covered.
 
 trim_skew, bias_current, mirror_pole and amp_rejection come from the block benches, so both of
 their columns are schematic; mirror_pole reads 5.3 to 6.9 MHz over the corners, against an
-outer crossover of at most 1.14 MHz. The two figures that landed with almost no margin, the
-undershoot from no load and the loaded phase margin, read 173.0 mV and 52.1 deg on the
-extracted core (198.0 mV and 46.7 deg before the noise work), and the no-load margin 54.9 deg
-(56.9 deg before). With the sink reworked for fast load edges the release to 0 mA overshoots
-110.2 mV at worst (194.9 mV before), and the same release at ss and 85 C, which the own row
-overshoot_no_load_hot holds, 122.4 mV (248.1 mV before). sink_speedup reads 0.78 to 1.01
+outer crossover of at most 1.14 MHz. In the CI run at 235c515, extracted core, the two figures
+that landed with almost no margin, the undershoot from no load and the loaded phase margin, read
+173.1 mV and 52.0 deg (198.0 mV and 46.7 deg before the noise work), and the no-load margin
+54.4 deg (56.9 deg before). With the sink reworked for fast load edges the release to 0 mA
+overshoots 110.7 mV at worst (194.9 mV before), and the same release at ss and 85 C, which the
+own row overshoot_no_load_hot holds, 123.2 mV (248.1 mV before). sink_speedup reads 0.79 to 1.01
 against 1.5 and stays on the pending list: the sink holds the peak near 50 mV, and after it
 VOUT comes down only as fast as the amplifier shuts the pass at no load (design notes, The sink
 for fast load edges). The sign-off takes 1e12 ohm for the

@@ -76,7 +76,7 @@ ramp). `make crossings` does not run it, since it is kept because it fails.
 
 | Case | Command | Result (schematic blocks) |
 |---|---|---|
-| tt, 1.8 V | `signoff sim runs/crossings.toml nan_ramp --schematic --corner tt` | stops with "Timestep too small" at 0.396 ms, naming nb (run of 2026-12-26 at 1 us steps; with 2 us steps, as first kept, it stopped at 0.271 ms until C_FF grew to 1.55 pF, and then ran through) |
+| tt, 1.8 V | `signoff sim runs/crossings.toml nan_ramp --schematic --corner tt` | stops with "Timestep too small" at 0.396 ms, naming nb (runs of 2026-12-26 at 1 us steps; the deck sets the shunt of 1e10 ohm that the sign-off took until then, since at the present 1e12 it runs through; with 2 us steps, as first kept, it stopped at 0.271 ms until C_FF grew to 1.55 pF, and then ran through) |
 
 ### On the fast-edge benches
 

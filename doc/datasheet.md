@@ -260,10 +260,10 @@ compares cells with a Verilog model, prints N/A.
 - The output noise is an estimate from .noise, not a measured or transient figure.
 - The block benches (amp, bias, divider) simulate their block's schematic, so the rows trim_skew,
   bias_current, mirror_pole and amp_rejection have schematic figures only.
-- Rows in `signoff/pending`, which CI prints: amp_rejection (54.6 dB at fast_hot against 56,
-  met at the other four corners), whose equation does not describe how GATE follows VIN, while
-  psrr_1k reads 72.0 dB or more; and sink_speedup (0.78 worst against 1.5): the sink holds the
-  release's peak near 50 mV over its final value, and VOUT then comes down only as fast as the
+- Rows in `signoff/pending`, which CI prints (figures of the CI run at 235c515): amp_rejection
+  (54.6 dB at fast_hot against 56, met at the other four corners), whose equation does not
+  describe how GATE follows VIN, while psrr_1k reads 72.0 dB or more on the extracted core; and
+  sink_speedup (0.79 worst against 1.5): the sink holds the release's peak near 50 mV over its final value, and VOUT then comes down only as fast as the
   amplifier shuts the pass at no load, where the regulator without the sink, 150 to 200 mV up,
   drives the amplifier harder (design notes, The sink for fast load edges).
 - A ramped run can still stop on a NaN of the kit's MOS model, which has no limiting of its
