@@ -223,8 +223,8 @@ extracted, unless marked otherwise.
        notes, The budget on paper). The 1:1 mirror keeps Gm near the landed one while the fold
        devices' noise falls five times, so gm1 rose three times at no cost in Iq, and the
        compensation was then rebalanced on the schematic.
-     - quiescent_current 54.6 uA, phase_margin 52.0 deg, phase_margin_no_load 54.9 deg,
-       output_noise 61.9 uVrms at worst (extracted, five corners).
+     - quiescent_current 54.6 uA at tt alone; phase_margin 52.0 deg, phase_margin_no_load
+       54.9 deg, output_noise 61.9 uVrms at worst (extracted, five corners).
    * - R20
      - 10 mA, 1.8 V, 2 uA tail: the noise trials scaled the mirror so far that its pole fell
        near 2.4 MHz against the 11.4 MHz that the rule asks.

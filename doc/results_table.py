@@ -63,7 +63,12 @@ def limit(row):
         parts.append(f"at least {row['min']:g} {unit}".strip())
     if "max" in row:
         parts.append(f"at most {row['max']:g} {unit}".strip())
-    return ", ".join(parts) if parts else "reported"
+    if not parts:
+        return "reported"
+    # rows the specification holds at typical alone
+    if row["config"] == CONFIGS[0] and row.get("corners") == ["tt"]:
+        parts.append("tt alone")
+    return ", ".join(parts)
 
 
 def shown(result, row=None, tables=""):

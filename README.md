@@ -157,12 +157,12 @@ core, the curves, and what is not covered.
 
 | Row | Limit | Schematic, worst | Extracted core, worst | Status |
 |---|---|---|---|---|
-| regulation_tt | at most 72 mV | 3.077, tt | 2.264, tt | met |
+| regulation_tt | at most 72 mV, tt alone | 3.077, tt | 2.264, tt | met |
 | regulation | at most 72 mV | 5.135, fast_hot | 4.356, fast_hot | met |
 | vout_trimmed | at most 18 mV | 8.76, fast_hot sample 23 | 8.46, fast_hot sample 7 | met |
 | vout_untrimmed | reported | 8.83, fast_hot sample 22 | 9.82, fast_hot sample 21 | reported |
 | dropout | at most 300 mV | 152.2, slow_cold | 154.5, slow_cold | met |
-| quiescent_current | at most 60 uA | 55.41, tt vdd=3.3 | 54.58, tt vdd=3.3 | met |
+| quiescent_current | at most 60 uA, tt alone | 55.41, tt vdd=3.3 | 54.58, tt vdd=3.3 | met |
 | phase_margin | at least 45 deg | 52.3, slow_cold cload=50p iload=10m vdd=3.3 | 52.02, slow_cold cload=50p iload=10m vdd=3.3 | met |
 | psrr_1k | at least 46 dB | 72.42, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | 72.02, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | met |
 | psrr_100k | at least 20 dB | 32.76, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | 31.36, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | met |
@@ -201,6 +201,8 @@ core, the curves, and what is not covered.
 | wide_metal1_space | at least 0 um | not run | 2.48, tt | met |
 | wide_metal2_5_space | at least 0 um | not run | 0.16, tt | met |
 
+quiescent_current is held at tt alone, as the specification asks; at fast_hot the input
+current at no load exceeds 60 uA.
 trim_skew, bias_current, mirror_pole and amp_rejection come from the block benches, so both of
 their columns are schematic; mirror_pole reads 5.3 to 6.9 MHz over the corners, against an
 outer crossover of at most 1.14 MHz. In the CI run at 235c515, extracted core, the two figures

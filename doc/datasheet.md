@@ -53,12 +53,12 @@ by `doc/results_table.py` from those runs' `values.csv` files.
 
 | Row | Limit | Extracted core, worst | Schematic, worst | Status |
 |---|---|---|---|---|
-| regulation_tt | at most 72 mV | 2.264, tt | 3.077, tt | met |
+| regulation_tt | at most 72 mV, tt alone | 2.264, tt | 3.077, tt | met |
 | regulation | at most 72 mV | 4.356, fast_hot | 5.135, fast_hot | met |
 | vout_trimmed | at most 18 mV | 8.46, fast_hot sample 7 | 8.76, fast_hot sample 23 | met |
 | vout_untrimmed | reported | 9.82, fast_hot sample 21 | 8.83, fast_hot sample 22 | reported |
 | dropout | at most 300 mV | 154.5, slow_cold | 152.2, slow_cold | met |
-| quiescent_current | at most 60 uA | 54.58, tt vdd=3.3 | 55.41, tt vdd=3.3 | met |
+| quiescent_current | at most 60 uA, tt alone | 54.58, tt vdd=3.3 | 55.41, tt vdd=3.3 | met |
 | phase_margin | at least 45 deg | 52.02, slow_cold cload=50p iload=10m vdd=3.3 | 52.3, slow_cold cload=50p iload=10m vdd=3.3 | met |
 | psrr_1k | at least 46 dB | 72.02, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | 72.42, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | met |
 | psrr_100k | at least 20 dB | 31.36, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | 32.76, fast_hot_1v8 cload=50p iload=10m vdd=1.8 | met |
@@ -97,6 +97,8 @@ by `doc/results_table.py` from those runs' `values.csv` files.
 | wide_metal1_space | at least 0 um | 2.48, tt | not run | met |
 | wide_metal2_5_space | at least 0 um | 0.16, tt | not run | met |
 
+quiescent_current is held at tt alone, as the specification asks; at fast_hot the input
+current at no load exceeds 60 uA.
 "not run" means that the row has no schematic run: the last four rows judge the drawn core
 only. Every schematic and extracted run gave its figure. trim_skew, bias_current, mirror_pole and
 amp_rejection come from block benches, which simulate their block's schematic in both runs.
