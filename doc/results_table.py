@@ -64,10 +64,12 @@ def limit(row):
     if "max" in row:
         parts.append(f"at most {row['max']:g} {unit}".strip())
     if not parts:
-        return "reported"
-    # rows the specification holds at typical alone
-    if row["config"] == CONFIGS[0] and row.get("corners") == ["tt"]:
-        parts.append("tt alone")
+        parts.append("reported")
+    # rows the specification holds at fewer corners name them
+    corners = row.get("corners")
+    if row["config"] == CONFIGS[0] and corners:
+        named = corners[0] if len(corners) == 1 else ", ".join(corners[:-1]) + " and " + corners[-1]
+        parts.append(f"{named} alone")
     return ", ".join(parts)
 
 

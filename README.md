@@ -145,11 +145,11 @@ line prints N/A.
 ## Results
 
 Both columns hold the worst figure over the five corners (tt; slow_cold, ss at -40 C; fast_hot,
-ff at 85 C and 3.3 V; slow_cold_bcs; fast_hot_1v8) and over the row's load, supply,
-capacitance and mismatch cases, with the corner where it falls. The extracted column comes from
-the CI run of 2026-12-26 at commit 235c515 (`.ci/run` on a clean clone with an empty HOME),
-which runs `signoff run signoff/murlo.toml` with the core extracted from its layout,
-pass and sink schematic. The schematic column comes from `make schematic` at commit 709c3fe on
+ff at 85 C and 3.3 V; slow_cold_bcs; fast_hot_1v8), or over those that the Limit cell names,
+and over the row's load, supply, capacitance and mismatch cases, with the corner where it falls.
+The extracted column comes from the CI run of 2026-12-26 at commit 235c515 (`.ci/run` on a
+clean clone with an empty HOME), which runs `signoff run signoff/murlo.toml` with the core
+extracted from its layout, pass and sink schematic. The schematic column comes from `make schematic` at commit 709c3fe on
 2026-12-26, the same circuit before the simulator's shunt changed from 1e10 to 1e12 ohm, which runs every cell schematic (trim on 30 samples at its three corners); every run
 of it gave its figure. The block benches (amp, bias, divider) always simulate their block's
 schematic. The [datasheet](doc/datasheet.md) holds the same table with the rows of the drawn
@@ -159,9 +159,9 @@ core, the curves, and what is not covered.
 |---|---|---|---|---|
 | regulation_tt | at most 72 mV, tt alone | 3.077, tt | 2.264, tt | met |
 | regulation | at most 72 mV | 5.135, fast_hot | 4.356, fast_hot | met |
-| vout_trimmed | at most 18 mV | 8.76, fast_hot sample 23 | 8.46, fast_hot sample 7 | met |
-| vout_untrimmed | reported | 8.83, fast_hot sample 22 | 9.82, fast_hot sample 21 | reported |
-| dropout | at most 300 mV | 152.2, slow_cold | 154.5, slow_cold | met |
+| vout_trimmed | at most 18 mV, tt, slow_cold and fast_hot alone | 8.76, fast_hot sample 23 | 8.46, fast_hot sample 7 | met |
+| vout_untrimmed | reported, tt, slow_cold and fast_hot alone | 8.83, fast_hot sample 22 | 9.82, fast_hot sample 21 | reported |
+| dropout | at most 300 mV, slow_cold alone | 152.2, slow_cold | 154.5, slow_cold | met |
 | quiescent_current | at most 60 uA, tt alone | 55.41, tt vdd=3.3 | 54.58, tt vdd=3.3 | met |
 | phase_margin | at least 45 deg | 52.3, slow_cold cload=50p iload=10m vdd=3.3 | 52.02, slow_cold cload=50p iload=10m vdd=3.3 | met |
 | psrr_1k | at least 46 dB | 72.42, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | 72.02, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | met |

@@ -43,7 +43,8 @@ supply and capacitance that the row names, unless it names fewer corners.
 ## Electrical characteristics
 
 Each row of the specification, and each of our own rows, with its worst figure over the five
-corners and over the row's cases of load, supply, capacitance and mismatch, and where it falls.
+corners, or over those that its Limit cell names, and over the row's cases of load, supply,
+capacitance and mismatch, and where it falls.
 The extracted column comes from the CI run of 2026-12-26 at commit 235c515 (`.ci/run` on a
 clean clone with an empty HOME), and for the last four rows from its run of
 `signoff/murlo_core.toml` on the core alone. The schematic column comes from `make schematic` at
@@ -55,9 +56,9 @@ by `doc/results_table.py` from those runs' `values.csv` files.
 |---|---|---|---|---|
 | regulation_tt | at most 72 mV, tt alone | 2.264, tt | 3.077, tt | met |
 | regulation | at most 72 mV | 4.356, fast_hot | 5.135, fast_hot | met |
-| vout_trimmed | at most 18 mV | 8.46, fast_hot sample 7 | 8.76, fast_hot sample 23 | met |
-| vout_untrimmed | reported | 9.82, fast_hot sample 21 | 8.83, fast_hot sample 22 | reported |
-| dropout | at most 300 mV | 154.5, slow_cold | 152.2, slow_cold | met |
+| vout_trimmed | at most 18 mV, tt, slow_cold and fast_hot alone | 8.46, fast_hot sample 7 | 8.76, fast_hot sample 23 | met |
+| vout_untrimmed | reported, tt, slow_cold and fast_hot alone | 9.82, fast_hot sample 21 | 8.83, fast_hot sample 22 | reported |
+| dropout | at most 300 mV, slow_cold alone | 154.5, slow_cold | 152.2, slow_cold | met |
 | quiescent_current | at most 60 uA, tt alone | 54.58, tt vdd=3.3 | 55.41, tt vdd=3.3 | met |
 | phase_margin | at least 45 deg | 52.02, slow_cold cload=50p iload=10m vdd=3.3 | 52.3, slow_cold cload=50p iload=10m vdd=3.3 | met |
 | psrr_1k | at least 46 dB | 72.02, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | 72.42, fast_hot_1v8 cload=0 iload=10m vdd=1.8 | met |
